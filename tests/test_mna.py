@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from unwound_rc.mna import MNAError, build
+from unwound_rc import mna
+from unwound_rc.mna import MNAError, build, dense
 from unwound_rc.nets.net import Net
 
 FF = 1e-15
@@ -40,31 +41,35 @@ def test_three_node_net_gives_hand_matrices():
     show(system)
 
     # 1 mS from a to b and 0.5 mS from b to c
-    assert system.G.toarray() == exactly([[1e-3, -1e-3, 0.0],
+    assert dense(system.G) == exactly([[1e-3, -1e-3, 0.0],
                                           [-1e-3, 1.5e-3, -0.5e-3],
                                           [0.0, -0.5e-3, 0.5e-3]])
-    assert system.C.toarray() == exactly(np.diag([1 * FF, 2 * FF, 3 * FF]))
-    assert system.B.toarray() == exactly([[1, 0], [0, 0], [0, 1]])
+    assert dense(system.C) == exactly(np.diag([1 * FF, 2 * FF, 3 * FF]))
+    assert dense(system.B) == exactly([[1, 0], [0, 0], [0, 1]])
     assert system.nodes == ["a", "b", "c"]
     assert system.ports == ["Y", "A"]
     assert system.eliminated == 0
 
 
-def test_matrices_are_sparse_columns():
+def test_small_nets_are_dense_and_large_nets_sparse(monkeypatch):
+    assert build(three_node()).is_dense
+    monkeypatch.setattr(mna, "DENSE_NODES", 2)
     system = build(three_node())
+    assert not system.is_dense
     assert all(matrix.format == "csc" for matrix in (system.G, system.C, system.B))
+    assert dense(system.G) == exactly([[1e-3, -1e-3, 0.0], [-1e-3, 1.5e-3, -0.5e-3], [0.0, -0.5e-3, 0.5e-3]])
 
 
 def test_capacitors_at_one_node_add_up():
     net = three_node()
     net.add_capacitor("c", 4 * FF)
-    assert build(net).C.toarray()[2, 2] == pytest.approx(7 * FF, rel=1e-12, abs=0)
+    assert dense(build(net).C)[2, 2] == pytest.approx(7 * FF, rel=1e-12, abs=0)
 
 
 def test_two_ports_at_one_node_share_its_row():
     net = three_node()
     net.add_port("B", "c")
-    assert build(net).B.toarray() == exactly([[1, 0, 0], [0, 0, 0], [0, 1, 1]])
+    assert dense(build(net).B) == exactly([[1, 0, 0], [0, 0, 0], [0, 1, 1]])
 
 
 # elimination
@@ -75,9 +80,9 @@ def test_internal_node_without_capacitance_is_eliminated():
 
     # 1 kohm and 2 kohm in series are one resistor of 3 kohm
     g = 1 / 3e3
-    assert system.G.toarray() == exactly([[g, -g], [-g, g]])
-    assert system.C.toarray() == exactly(np.diag([1 * FF, 3 * FF]))
-    assert system.B.toarray() == exactly([[1, 0], [0, 1]])
+    assert dense(system.G) == exactly([[g, -g], [-g, g]])
+    assert dense(system.C) == exactly(np.diag([1 * FF, 3 * FF]))
+    assert dense(system.B) == exactly([[1, 0], [0, 1]])
     assert system.nodes == ["a", "c"]
     assert system.eliminated == 1
 
@@ -109,7 +114,7 @@ def test_two_groups_are_eliminated_at_once():
     cd = 0.5e-3 * 0.25e-3 / total
     print(f"hand values: chain {chain * 1e3:.6f} mS, b-c {bc * 1e3:.6f} mS, "
           f"b-d {bd * 1e3:.6f} mS, c-d {cd * 1e3:.6f} mS")
-    assert system.G.toarray() == exactly([[chain, -chain, 0, 0],
+    assert dense(system.G) == exactly([[chain, -chain, 0, 0],
                                           [-chain, chain + bc + bd, -bc, -bd],
                                           [0, -bc, bc + cd, -cd],
                                           [0, -bd, -cd, bd + cd]])
@@ -120,7 +125,7 @@ def test_dangling_node_without_capacitance_leaves_no_trace():
     net.add_resistor("b", "stub", 5e3)
     system = build(net)
     assert system.eliminated == 1
-    assert system.G.toarray() == exactly(build(three_node()).G.toarray())
+    assert dense(system.G) == exactly(dense(build(three_node()).G))
 
 
 def test_reduced_g_is_symmetric_with_zero_row_sums():
@@ -136,7 +141,7 @@ def test_reduced_g_is_symmetric_with_zero_row_sums():
     net.add_port("A", "end")
     system = build(net)
     show(system)
-    G = system.G.toarray()
+    G = dense(system.G)
     scale = np.abs(G).max()
     print(f"largest asymmetry {np.abs(G - G.T).max() / scale:.2e}, "
           f"largest row sum {np.abs(G.sum(axis=1)).max() / scale:.2e} of the largest entry")
@@ -146,24 +151,84 @@ def test_reduced_g_is_symmetric_with_zero_row_sums():
     assert np.linalg.eigvalsh(G).min() >= -1e-12 * scale
 
 
-# listed limitation
+# ports without capacitance
 
-def test_port_without_capacitance_is_kept_with_a_zero_in_c():
-    """Listed limitation (pending row plan:mna:port_without_capacitance).
-
-    A port without capacitance is kept rather than eliminated, so C has a zero on
-    its diagonal and is not positive definite. The net is driver Y, one 50 ohm
-    resistor to sink A, and capacitance only at A.
-    """
+def bare_driver():
+    """Driver Y without capacitance, 50 ohm to sink A with 3 fF."""
     net = Net("bare_driver")
     net.add_resistor("Y", "A", 50.0)
-    net.add_capacitor("A", 10 * FF)
+    net.add_capacitor("A", 3 * FF)
     net.add_port("Y", "Y")
     net.add_port("A", "A")
+    return net
+
+
+def via_pair():
+    """Driver Y without capacitance, 165.713 ohm to a via without capacitance, 82.431 ohm to A with 3 fF."""
+    net = Net("via_pair")
+    net.add_resistor("Y", "via", 165.713)
+    net.add_resistor("via", "A", 82.431)
+    net.add_capacitor("A", 3 * FF)
+    net.add_port("Y", "Y")
+    net.add_port("A", "A")
+    return net
+
+
+@pytest.mark.parametrize("as_dense", [True, False])
+def test_port_without_capacitance_goes_into_d(monkeypatch, as_dense):
+    if not as_dense:
+        monkeypatch.setattr(mna, "DENSE_NODES", 1)
+    system = build(bare_driver())
+    show(system)
+    print(f"D = {system.D.tolist()} ohm")
+
+    # by hand: y_Y = x_A + 50 u_Y and y_A = x_A, so B = [1 1] and D11 = 50 ohm
+    assert system.nodes == ["A"]
+    assert system.eliminated == 1
+    assert dense(system.G) == exactly([[0.0]])
+    assert dense(system.C) == exactly([[3 * FF]])
+    assert dense(system.B) == exactly([[1.0, 1.0]])
+    assert system.D == exactly([[50.0, 0.0], [0.0, 0.0]])
+
+
+@pytest.mark.parametrize("as_dense", [True, False])
+def test_driver_and_via_without_capacitance_add_in_d(monkeypatch, as_dense):
+    if not as_dense:
+        monkeypatch.setattr(mna, "DENSE_NODES", 1)
+    system = build(via_pair())
+    show(system)
+    assert system.eliminated == 2
+    assert dense(system.B) == exactly([[1.0, 1.0]])
+    assert system.D[0, 0] == pytest.approx(165.713 + 82.431, rel=1e-12, abs=0)
+    assert system.D[0, 1] == 0.0 and system.D[1, 1] == 0.0
+
+    # G is zero up to round-off against the stamped 1/82.431 ohm
+    assert abs(dense(system.G)[0, 0]) <= 1e-12 * system.conductance_scale
+    assert system.conductance_scale == pytest.approx(1 / 165.713 + 1 / 82.431, rel=1e-12, abs=0)
+
+
+def test_two_bare_ports_in_one_group_share_d():
+    # Y and B both without capacitance on a star centre s, which is bare too; A holds the capacitance
+    net = Net("star")
+    net.add_resistor("Y", "s", 100.0)
+    net.add_resistor("B", "s", 300.0)
+    net.add_resistor("s", "A", 200.0)
+    net.add_capacitor("A", 2 * FF)
+    net.add_port("Y", "Y")
+    net.add_port("A", "A")
+    net.add_port("B", "B")
     system = build(net)
-    print(f"C diagonal {system.C.diagonal()}: the driver port holds no capacitance")
-    assert system.eliminated == 0
-    assert system.C.toarray() == exactly(np.diag([0.0, 10 * FF]))
+
+    # a current into Y or B flows through s to A, so both see 200 ohm in common
+    assert system.D == exactly([[300.0, 0.0, 200.0], [0.0, 0.0, 0.0], [200.0, 0.0, 500.0]])
+    assert dense(system.B) == exactly([[1.0, 1.0, 1.0]])
+
+
+def test_net_totals_and_scale_are_kept():
+    system = build(three_node())
+    assert system.total_resistance == 3e3
+    assert system.total_capacitance == pytest.approx(6 * FF, rel=1e-12, abs=0)
+    assert system.conductance_scale == pytest.approx(1.5e-3, rel=1e-12, abs=0)
 
 
 # refused nets
@@ -197,6 +262,23 @@ def test_floating_capacitance_free_group_is_refused():
         build(net)
 
 
+def test_net_without_capacitance_is_refused():
+    net = Net("bare")
+    net.add_resistor("Y", "A", 50.0)
+    net.add_port("Y", "Y")
+    net.add_port("A", "A")
+    with pytest.raises(MNAError, match="net bare: no node has capacitance"):
+        build(net)
+
+
+def test_floating_bare_port_group_is_refused():
+    net = three_node()
+    net.add_resistor("p", "q", 1e3)
+    net.add_port("B", "p")
+    with pytest.raises(MNAError, match="net three: capacitance-free nodes p, q float"):
+        build(net)
+
+
 def test_capacitor_without_path_to_driver_is_refused():
     net = three_node()
     net.add_capacitor("island", FF)
@@ -222,3 +304,56 @@ def test_garbled_net_is_refused(garble, message):
     garble(net)
     with pytest.raises(MNAError, match=f"net three: .*{message}"):
         build(net)
+
+
+# shorted resistors
+
+def chain(*ohms):
+    """Driver Y, resistors in series to sink A, 1 fF at every node."""
+    net = Net("chain")
+    names = ["Y"] + [f"n{index}" for index in range(1, len(ohms))] + ["A"]
+    for (first, second), value in zip(zip(names, names[1:]), ohms):
+        net.add_resistor(first, second, value)
+    for name in names:
+        net.add_capacitor(name, FF)
+    net.add_port("Y", "Y")
+    net.add_port("A", "A")
+    return net
+
+
+@pytest.mark.parametrize("small, shorted", [(0.0099, 1), (0.0101, 0)])
+def test_resistor_just_either_side_of_the_short_share(small, shorted):
+    # 1e-5 of about 1000 ohm is 0.01 ohm
+    system = build(chain(1000.0, small))
+    assert system.shorted == shorted
+    assert system.size == 3 - shorted
+    assert system.total_resistance == pytest.approx(1000.0 + small, rel=1e-12)
+
+
+def test_shorts_stop_when_their_sum_reaches_the_share():
+    # two resistors of 6 mohm: the first fits 10 mohm, the second would not
+    system = build(chain(1000.0, 0.006, 0.006))
+    assert system.shorted == 1
+    assert system.size == 3
+
+
+def test_shorted_port_keeps_its_pin_and_gathers_capacitance():
+    net = chain(0.001, 1000.0)
+    system = build(net)
+    show(system)
+
+    # Y and n1 become one node with 2 fF, and both pins stay on the net
+    assert system.shorted == 1
+    assert system.ports == ["Y", "A"]
+    assert np.diag(dense(system.C)).tolist() == pytest.approx([2 * FF, FF], rel=1e-12)
+    assert dense(system.B) == exactly([[1, 0], [0, 1]])
+
+
+def test_stamped_system_is_kept_when_nodes_are_eliminated():
+    system = build(three_node(internal_farads=0))
+    G, C, B = system.unreduced()
+    assert dense(G).shape == (3, 3)
+    assert np.diag(dense(C)).tolist() == pytest.approx([FF, 0.0, 3 * FF], rel=1e-12)
+    plain = build(three_node())
+    assert plain.stamped is None
+    assert plain.unreduced()[0] is plain.G

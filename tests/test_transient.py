@@ -335,3 +335,32 @@ def test_garbled_input_is_refused(change, message):
     arguments.update(change)
     with pytest.raises(TransientError, match=f"^net rc: .*{message}"):
         simulate(**arguments)
+
+
+# direct term of a bare driver port
+
+def test_bare_driver_sees_drive_plus_d():
+    # Y without capacitance, 50 ohm to A with 3 fF, behind 1 kohm: A charges through 1050 ohm
+    net = Net("bare_driver")
+    net.add_resistor("Y", "A", 50.0)
+    net.add_capacitor("A", 3 * FF)
+    net.add_port("Y", "Y")
+    net.add_port("A", "A")
+    system = build(net)
+    drive = ramp_drive(duration=1 * PS)
+    result = simulate(system, drive, 20 * PS, method="trap", step=0.01 * PS)
+
+    # by hand after a ramp of T: x_A = 1 - (tau / T) (exp(T / tau) - 1) exp(-t / tau), y_Y = x_A + 50 (1 - x_A) / 1050
+    tau = 1050 * 3 * FF
+    late = result.time >= 5 * PS
+    sink = result.ports[late, 1]
+    driver = result.ports[late, 0]
+    hand = 1 - (tau / PS) * math.expm1(PS / tau) * np.exp(-result.time[late] / tau)
+    print(f"tau {tau / PS:.3f} ps, largest sink miss {np.abs(sink - hand).max():.2e} V")
+    assert np.abs(sink - hand).max() < 1e-4
+    assert np.abs(driver - (sink + 50 * (1 - sink) / 1050)).max() < 1e-12
+
+    # the driver pin jumps by the divider 50 / 1050 of the source at the end of the ramp
+    at_ramp_end = np.searchsorted(result.time, 1 * PS)
+    assert result.ports[at_ramp_end, 0] == pytest.approx(50 / 1050 + result.ports[at_ramp_end, 1] * 1000 / 1050,
+                                                         rel=1e-9)

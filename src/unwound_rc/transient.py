@@ -5,6 +5,7 @@ import numbers
 from dataclasses import dataclass
 
 import numpy as np
+import scipy.sparse as sp
 from scipy.sparse.linalg import splu
 
 METHODS = ("be", "trap")
@@ -85,14 +86,20 @@ def segment_edges(breakpoints, t_stop):
 
 
 class Stepper:
-    """One-step formulas for C x' + A x = e v(t) / R, where A = G + e eᵀ / R."""
+    """One-step formulas for C x' + A x = e v(t) / R, where A = G + e eᵀ / R.
+
+    R is the drive resistance plus the direct term of the driven port, which an
+    eliminated port without capacitance carries.
+    """
 
     def __init__(self, mna, drive):
         self.name = mna.name
-        self.C = mna.C.tocsc()
-        column = mna.B[:, [drive.port]].tocsc()
-        self.A = (mna.G + (column @ column.T) / drive.resistance).tocsc()
-        self.injection = column.toarray().ravel() / drive.resistance
+        self.C = sp.csc_matrix(mna.C)
+        column = sp.csc_matrix(mna.B)[:, [drive.port]]
+        self.resistance = drive.resistance + float(mna.D[drive.port, drive.port])
+        self.A = (sp.csc_matrix(mna.G) + (column @ column.T) / self.resistance).tocsc()
+        self.column = column.toarray().ravel()
+        self.injection = self.column / self.resistance
         self.waveform = drive.waveform
         self.factors = {}
 
@@ -184,7 +191,6 @@ def simulate(mna, drive, t_stop, method="be", step=None, reltol=1e-4, max_steps=
     check_arguments(mna, drive, t_stop, method, step, reltol, max_steps, max_rejects, min_step,
                     initial_step)
     stepper = Stepper(mna, drive)
-    output = mna.B.T.tocsr()
     x = stepper.initial()
     if step is None:
         march = adaptive(stepper, x, drive.waveform, t_stop, method, reltol, max_steps, max_rejects,
@@ -192,9 +198,17 @@ def simulate(mna, drive, t_stop, method="be", step=None, reltol=1e-4, max_steps=
     else:
         march = fixed(stepper, x, t_stop, method, step, max_steps, min_step)
     times, states, accepted, rejected, most_in_a_row = march
-    ports = np.array([output @ state for state in states])
+    ports = port_voltages(mna, stepper, drive.port, times, np.array(states))
     return Result(time=np.array(times), ports=ports, accepted=accepted, rejected=rejected,
                   method=method, adaptive=step is None, most_rejected_in_a_row=most_in_a_row)
+
+
+def port_voltages(mna, stepper, port, times, states):
+    """y = Bᵀ x + D u, with the current u into the driven port alone."""
+    nodal = np.asarray(sp.csc_matrix(mna.B).T @ states.T).T
+    source = np.array([stepper.waveform(t) for t in times])
+    current = (source - states @ stepper.column) / stepper.resistance
+    return nodal + np.outer(current, mna.D[:, port])
 
 
 def stop_at_steps(name, max_steps, t, t_stop):
