@@ -32,11 +32,10 @@ review, and carry no severity.
        system gives orthonormal vectors of the K required blocks, and each
        must lie in span(V) within 1e-6. A missing column gives 1.0. Moments
        are compared for k < 2K at 1e-10.
-     - Bench ``reduction`` row ``reduction_krylov``, with unit tests at
-       q = Kp - 1 for K = 2, 3 and 6
-       (pending: plan row ``plan:bench:reduction``).
-       Fault ``order_minus_one`` must fail it
-       (pending: plan row ``plan:fault:order_minus_one``).
+     - Bench ``reduction`` row ``reduction_krylov``, and
+       ``tests/test_prima.py::test_basis_one_column_short_fails_containment_only``
+       at q = Kp - 1 for K = 2, 3 and 6. The fault ``order_minus_one`` fails
+       the row. The containment is now tested one step at a time (A1 below).
    * - R2
      - The Thevenin fit has no solution at the ring's own falling edges. A
        ramp behind Rd into Ceff cannot give a 20 to 80% slew below
@@ -115,8 +114,9 @@ review, and carry no severity.
      - A column is deflated against its own norm before orthogonalisation,
        below 1e-10. A fully deflated block ends the order loop and marks the
        model exact.
-     - Unit tests with n < 2p and n < 3p
-       (pending: plan row ``plan:bench:reduction``).
+     - ``tests/test_prima.py::test_small_many_port_nets_are_exact`` with
+       n < 2p and n < 3p, and the net ``tree8_compact`` of the ``reduction``
+       bench.
    * - R8
      - The wire-load fit as planned cannot reach its 25% median. OpenSTA
        takes a balanced tree when ``tree_type`` is absent. With ``fanout_length``
@@ -184,12 +184,14 @@ row gives the rule now written for it and its pending key.
        complement. The direct resistive term, y = Bᵀx + Du, is kept in the
        reduced model, its moment check, the stage calculation and the modal
        SPICE form.
-     - Test that reduces this net with the direct term and matches its
-       moments (pending: plan row ``plan:mna:port_without_capacitance``).
-     - Held for the plan as written. The MNA step is built and keeps such a
-       port with a zero on the diagonal of C, which
-       ``tests/test_mna.py::test_port_without_capacitance_is_kept_with_a_zero_in_c``
-       shows. The reduction that would reject it is not built yet.
+     - ``tests/test_mna.py::test_port_without_capacitance_goes_into_d``
+       (D11 = 50 ohm by hand),
+       ``tests/test_prima.py::test_bare_driver_cases_are_exact_one_state_models``,
+       ``tests/test_prima.py::test_moments_see_a_dropped_direct_term`` and
+       ``tests/test_modal.py::test_playback_sees_the_direct_term``. Both
+       cases are nets of the ``reduction`` bench.
+     - Held for the plan as written. Built with the reduction: such a port
+       is eliminated and its resistance kept in D.
    * - S2
      - No bench compares delays at the sinks of a multi-sink net with
        ngspice. A stage calculation that gives every sink the waveform of
@@ -214,6 +216,186 @@ row gives the rule now written for it and its pending key.
      - CI run on the unseen nets
        (pending: plan row ``plan:wireload:unseen_median``).
      - Held for the plan as written. Not built yet.
+
+Review of the reduction, stage and ring plan
+--------------------------------------------
+
+One reviewer read the requirements and the plan after the first release,
+before the reduction was built, and checked the cases on the committed
+library and the project's nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - L1
+     - Bilinear extrapolation with both coordinates out of range turns the
+       own slow sg13g2_inv_1 rise_transition to -102 us at 1 us and 150 pF,
+       and fall_transition to -143 ns at 10 ns and 150 pF. The fault
+       ``layer_cap_x1000`` then gives a negative Rd and no ring period.
+     - high
+     - Where both coordinates lie outside the grid, the cross term is dropped
+       and each axis is extrapolated with its own edge slope.
+     - Built with the stage step: a test that every delay and slew table at
+       every corner stays positive at 1000 times its largest slew and load,
+       and ``layer_cap_x1000`` printing a ring period
+       (pending: plan rows ``plan:bench:stage`` and ``plan:bench:ring``).
+   * - L2
+     - The passivity bound scaled by norm(Gr) rejects an exact one-state
+       model: a driver pin without capacitance, 165.713 ohm, a via without
+       capacitance, 82.431 ohm and a 3 fF sink leave Gr at -3.47e-18 S
+       against a bound of -3.5e-30.
+     - medium
+     - The bound scales with the largest diagonal entry of G as stamped.
+     - ``tests/cases/via_pair.spef``, reduced and accepted by
+       ``tests/test_prima.py::test_bare_driver_cases_are_exact_one_state_models``
+       and by the ``reduction`` bench.
+   * - L3
+     - No gate holds the 0.5% share of reduction and solver. On Metal1 at
+       3000 um at slow_1p08V_125C, 1% of the swing is 1.2% of the delay.
+     - medium
+     - The reduction bench compares each port's delay and slew, reduced
+       against full with the same driver and solver, within 0.25% or 0.1 ps.
+     - Bench ``reduction`` row ``reduction_delay``, and
+       ``tests/test_prima.py::test_delay_check_sees_too_low_an_order``.
+   * - L4
+     - Unscaled moments underflow: on the Metal1 two-port net the norm of
+       M17 is about 5e-155 and of M23 about 1e-210, so the relative error
+       reads 0 at k = 17 and NaN from k = 18.
+     - low
+     - Moments are compared scaled by s0ᵏ, and a NaN or zero norm fails.
+     - ``tests/test_prima.py::test_twelve_blocks_compare_scaled_moments``
+       and ``test_moment_of_zero_norm_fails``.
+
+Review of the reduction step
+----------------------------
+
+Before the reduction was built, one reviewer who had no part in it was given
+the requirements, the plan of this step and the reference paper, built the
+plan as written in a sketch of its own, and ran it on the project's nets and
+MNA. Sinks carried the own library's sg13g2_dlhq_1 D capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - A1
+     - Containment against a second Arnoldi run rejects correct models. On
+       a setRC fanout-4 tree in a 400 um box (seed 1) at K = 4 two correct
+       runs differ by 4e-6, and on a setRC fanout-16 tree in a 6000 um box
+       (seed 5) at K = 7 by 0.02, while the moments agree to 1e-12 and the
+       delays exactly. The later Krylov blocks are ill-determined, so two
+       backward-stable runs drift apart.
+     - high
+     - The premise is tested one step at a time with a factor of its own:
+       each column of R must lie in the span of V's first block, and A
+       applied to block j in the span of the first j + 1 blocks, for j < K.
+       The figure is the share left outside, with the 1e-6 bound of the
+       plan. Correct models give 2e-16 to 2e-13, and a basis one column
+       short 7e-5 to 1.
+     - ``tests/test_prima.py::test_containment_holds_where_two_runs_drift_apart``,
+       ``test_containment_checks_the_exhausted_space``, the fault
+       ``order_minus_one`` and the ``reduction_krylov`` row.
+   * - A2
+     - The order rule of the plan (the sinks' 50% step crossings) does not
+       guarantee the delay check. It stops at K = 3 on every wire tried, and
+       the driver pin slew under the 100 ohm check driver then misses by
+       4.67 times its allowance on Metal1 at 4000 um and 4.29 times on
+       setRC Metal2 at 2000 um. On the bench's Metal1 3000 um wire it used
+       0.87 of the allowance.
+     - high
+     - The rule watches the 20%, 50% and 80% crossings of every port, driver
+       pin included, and stops when none moves by more than 0.1% or 0.01 ps.
+       The two wires then stop at K = 8 and 7 with ratios of 0.001 and
+       0.005. Raising K when the delay check fails, which was also proposed,
+       was not built, because no net of the bench or the tests needed it.
+     - ``tests/test_prima.py::test_order_rule_just_either_side_of_its_limits``,
+       ``test_order_settles_on_a_wire`` and the ``reduction_delay`` row.
+   * - A3
+     - The 1e-10 moment bound cannot be met on ill-conditioned nets. A
+       fanout-4 tree in a 400 um box (seed 275) has a leg of 6e-5 um, a
+       resistor of 3.1e-5 ohm, so cond(G + s0 C) is 4.7e8 and a correct
+       model misses the moments by 1.6e-8. Past k of about twice the blocks
+       of V, a short basis matches the moments closely.
+     - high
+     - The smallest resistors are shorted, smallest first, while their sum
+       stays below 1e-5 of the net's total. On seed 275 the moments then
+       agree to 1e-13 and the sink delays move by less than 0.1 fs. The
+       proposal to scale the bound by the condition number was not taken,
+       because it would ease a gate. Finely cut wires keep the fault, which
+       stands on the pending list. The documents say that the order is
+       proven by the containment check.
+     - ``tests/test_prima.py::test_short_leg_is_shorted_and_keeps_the_moments``,
+       the net ``tree4_short_leg`` of the ``reduction`` bench, and the
+       listed miss ``test_fine_wire_meets_the_moment_bound``
+       (pending: ``plan:reduction:moments_of_fine_nets``).
+   * - A4
+     - D and the elimination were checked only against themselves. The full
+       moments, the containment and the delay reference all used the
+       eliminated system, so a dropped D left a moment error of exactly 0,
+       and playback of a dropped D on the 3 fF two-node case read 0.10% of
+       the swing.
+     - medium
+     - The full moments come from the net as stamped, before elimination,
+       where D is implicit. A dropped D then reads 0.38.
+     - ``tests/test_prima.py::test_moments_see_a_dropped_direct_term``,
+       ``test_via_pair_sink_by_hand`` (50% at ln 2 (Rd + 248.144 ohm) C_A),
+       and ``tests/test_modal.py::test_playback_sees_the_direct_term`` with a
+       100 fF sink, where a dropped D reads 18% of the swing.
+   * - A5
+     - Both planted faults raised an exception before their rows: the
+       asymmetric Cr of ``two_bases`` stopped the order loop in the modal
+       solver, and ``order_minus_one`` left q = 0 on the one-state nets.
+     - medium
+     - The order loop checks the symmetry and definiteness of each trial
+       model and rejects it with those figures. A model with q = 0 gives
+       failing figures, not exceptions. The bench counts every rejection.
+     - ``signoff`` faults: ``two_bases`` is caught by
+       ``spec:reduction_rejected`` (10 models) and ``order_minus_one`` by
+       ``spec:reduction_krylov``.
+   * - A6
+     - Round-off leaves Gr asymmetric by 3.9e-12 on the seed 275 tree, and
+       the modal solver refuses it.
+     - low
+     - Gr is made exactly symmetric after the projection. Cr is not, so that
+       its check still sees ``two_bases``.
+     - The ``reduction`` bench net ``tree4_short_leg``.
+   * - A7
+     - A net with no resistor divides by zero in s0 = 1 / (Rtot Ctot).
+     - low
+     - Such a net takes s0 through the 100 ohm of the order source.
+     - ``tests/test_prima.py::test_net_of_one_node_is_exact``.
+
+Found while the reduction was built
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - B1
+     - ``scipy.linalg.eigh`` reads one triangle of each matrix. A C with
+       an entry of -1e-16 F above its diagonal alone was taken as diagonal
+       and gave modes without an error.
+     - medium
+     - The modal solver refuses a G or C that is not symmetric within 1e-12
+       of its largest entry, or that holds a value that is not finite.
+     - ``tests/test_modal.py::test_garbled_capacitance_is_refused``.
 
 Found while the first cells were built
 --------------------------------------

@@ -35,6 +35,8 @@ def test_missing_list_is_refused(tmp_path):
     "unwound:reference:typ_1p20V_25C/plain",
     "unwound:spec:stage_dlhq_1_delay",
     "unwound:spec:ring3_metal1_period",
+    "unwound:spec:reduction_delay",
+    "unwound:spec:reduction_playback",
 ])
 def test_accuracy_rows_fail(tmp_path, key):
     path = write(tmp_path, f"unwound:liberty:slow_1p08V_125C/present  not characterised yet\n{key}  missed\n")
@@ -45,6 +47,7 @@ def test_accuracy_rows_fail(tmp_path, key):
 @pytest.mark.parametrize("key", [
     "unwound:liberty:fast_1p32V_m40C/present",
     "unwound:spec:linear_be_fixed",
+    "unwound:spec:reduction_krylov",
     "plan:arcs:constraints",
     "unwound:rebuilt",
 ])

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, layers
+from . import kit, layers, mna, modal, prima
 from .characterise import DEFAULT_CELLS, characterise_cell, load_kit
 from .characterise.logic import FunctionError
 from .characterise.measure import MeasureError
@@ -13,11 +13,12 @@ from .characterise.plan import PlanError
 from .characterise.simulate import CharacteriseError
 from .liberty import LibertyError
 from .liberty.writer import WriterError, merge_library, write_fragment
+from .nets import NetError, SpefError, read_spef
 from .spice import SpiceError, SpicePool
 
 # errors that stop a run with their message
 STOPS = (kit.KitError, layers.LayerError, LibertyError, SpiceError, CharacteriseError, PlanError, MeasureError,
-         FunctionError, WriterError)
+         FunctionError, WriterError, SpefError, NetError, mna.MNAError, modal.ModalError, prima.ReductionError)
 
 
 def library_name(corner_name):
@@ -80,6 +81,35 @@ def command_merge(arguments):
     print(f"merged {len(fragments)} cells into {path}")
 
 
+def command_reduce(arguments):
+    spef = read_spef(arguments.spef)
+    nets = [spef.net(name) for name in arguments.net] if arguments.net else spef.nets
+    texts = []
+    print(f"{'net':<24} {'nodes':>6} {'ports':>5} {'q':>4} {'K':>3} {'krylov':>9} {'moments':>9} "
+          f"{'delay':>7}  note")
+    for net in nets:
+        for pin, node in net.sinks:
+            if arguments.receiver_ff:
+                net.add_capacitor(net.nodes[node], arguments.receiver_ff * 1e-15)
+        system = mna.build(net)
+        model, report = prima.reduce_checked(system)
+        note = "exact" if model.exact else ("" if model.converged else "not converged at 12 blocks")
+        print(f"{net.name:<24} {len(net.nodes):>6} {len(net.ports):>5} {model.order:>4} {model.K:>3} "
+              f"{report.krylov:>9.2e} {report.moments:>9.2e} {report.delay:>7.4f}  {note}")
+        if arguments.spice:
+            pins = [f"p{index}" for index in range(len(net.ports))]
+            texts.append("\n".join(f"* pin p{index} is {pin}" for index, (pin, _) in enumerate(net.ports)) + "\n")
+            texts.append(modal.subcircuit(model, net.name, pins))
+
+    # write whole or not at all
+    if arguments.spice:
+        path = Path(arguments.spice)
+        partial = path.with_name(path.name + ".partial")
+        partial.write_text(f"* reduced models of {spef.path.name}, written by unwound-rc reduce\n" + "".join(texts))
+        partial.replace(path)
+        print(f"wrote {path}")
+
+
 def command_layers(arguments):
     print(layers.layer_report())
 
@@ -101,6 +131,14 @@ def main(argv=None):
     merge_command.add_argument("--corner", default=kit.DEFAULT_CORNER)
     merge_command.add_argument("--lib-dir", default="lib")
     merge_command.set_defaults(run=command_merge)
+
+    reduce_command = commands.add_parser("reduce", help="reduce the nets of a SPEF file and check each model")
+    reduce_command.add_argument("spef")
+    reduce_command.add_argument("--net", nargs="+", help="nets to reduce; every net when left out")
+    reduce_command.add_argument("--receiver-ff", type=float, default=0.0,
+                                help="pin capacitance in fF to add at every sink")
+    reduce_command.add_argument("--spice", help="write the models as ngspice subcircuits to this file")
+    reduce_command.set_defaults(run=command_reduce)
 
     layer_command = commands.add_parser("layers", help="print per-layer R and C from both sources")
     layer_command.set_defaults(run=command_layers)

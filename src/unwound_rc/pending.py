@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 # an accuracy gate never stands on the list
-ACCURACY_PREFIXES = ("unwound:arcs", "unwound:reference", "unwound:spec:stage_", "unwound:spec:ring")
+ACCURACY_PREFIXES = ("unwound:arcs", "unwound:reference", "unwound:spec:stage_", "unwound:spec:ring",
+                     "unwound:spec:reduction_delay", "unwound:spec:reduction_playback")
 
 
 class PendingError(Exception):

@@ -1,0 +1,224 @@
+"""Modal response of RC models."""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from unwound_rc import layers, linear, mna, modal, prima, transient
+from unwound_rc.modal import ModalError, Source
+from unwound_rc.nets import Net, read_spef, wire
+from unwound_rc.spice import render, run_deck
+from unwound_rc.tube import tube_error
+
+PS = 1e-12
+FF = 1e-15
+CASES = linear.ROOT / "tests" / "cases"
+
+
+def single_section(ohms=1e3, farads=100 * FF):
+    """Driver Y without capacitance, one resistor to sink A with its capacitor."""
+    net = Net("section")
+    net.add_resistor("Y", "A", ohms)
+    net.add_capacitor("A", farads)
+    net.add_port("Y", "Y")
+    net.add_port("A", "A")
+    return mna.build(net)
+
+
+def modes_of(system, source):
+    return modal.folded_modes(system.name, system.G, system.C, system.B, system.D, source)
+
+
+def metal1_wire():
+    net = linear.with_receivers(wire.wire(layers.layer_rc("Metal1", "lef"), 3000, name="metal1_3000"), 1.7 * FF)
+    return net, mna.build(net)
+
+
+# hand values
+
+def test_single_section_moment_and_crossing_by_hand():
+    # an ideal source at Y sees only D11 = R, so A is one RC section: m1 = -R C, 50% at ln 2 R C
+    system = single_section()
+    modes = modes_of(system, Source(resistance=0.0, duration=0.0))
+    tau = 1e3 * 100 * FF
+    moments = modal.transfer_moments(modes, 2)
+    half = modal.crossings(modes, 0.5)[0]
+    print(f"R C = {tau / PS:.3f} ps, m1 at A = {moments[1, 1] / PS:.6f} ps, 50% at A = {half[1] / PS:.6f} ps")
+    assert moments[0, 1] == pytest.approx(1.0, rel=1e-12)
+    assert moments[1, 1] == pytest.approx(-tau, rel=1e-12)
+    assert half[1] == pytest.approx(math.log(2) * tau, rel=1e-9)
+
+    # the driver pin follows the ideal source at once
+    assert half[0] == 0.0
+
+
+def test_ramp_response_by_hand():
+    # a ramp of T into one section: after the ramp x = 1 - (tau / T) (exp(T / tau) - 1) exp(-t / tau)
+    system = single_section()
+    tau = 1e3 * 100 * FF
+    duration = 30 * PS
+    modes = modes_of(system, Source(resistance=0.0, duration=duration))
+    times = np.array([5 * PS, 30 * PS, 80 * PS, 400 * PS])
+    during = times[0] / duration - (tau / duration) * -math.expm1(-times[0] / tau)
+    after = 1 - (tau / duration) * math.expm1(duration / tau) * np.exp(-times[1:] / tau)
+    found = modes.ports(times)[1]
+    print(f"found {found}, by hand {[during, *after]}")
+    assert found == pytest.approx(np.array([during, *after]), rel=1e-10)
+
+
+@pytest.mark.parametrize("product", [1e-12, 1e-8, 1e-4, 1e-2])
+def test_small_arguments_stay_within_round_off_of_the_series(product):
+    # against the series, the error must stay near machine precision times t / rate
+    rate = 1e10
+    t = np.array([[product / rate]])
+    ramp = modal.ramp_response(rate, t)[0, 0]
+    step = modal.step_response(rate, t)[0, 0]
+    ramp_series = t[0, 0] ** 2 * (0.5 - product / 6 + product ** 2 / 24 - product ** 3 / 120 + product ** 4 / 720)
+    step_series = t[0, 0] * (1 - product / 2 + product ** 2 / 6 - product ** 3 / 24 + product ** 4 / 120)
+    assert abs(ramp - ramp_series) <= 1e-15 * t[0, 0] / rate
+    assert step == pytest.approx(step_series, rel=1e-14)
+
+
+def test_modes_against_the_transient_solver():
+    # a second computation: the own trapezoidal solver at a tight tolerance on the full net
+    net, system = metal1_wire()
+    source = Source(resistance=2e3, duration=50 * PS)
+    modes = modes_of(system, source)
+    stop = 3e-9
+    result = transient.simulate(system, transient.Drive(0, 2e3, transient.Ramp(0.0, 50 * PS, 0.0, 1.0)), stop,
+                                method="trap", reltol=1e-7)
+    exact = modes.ports(result.time)
+    worst = np.abs(exact.T - result.ports).max()
+    print(f"largest difference {worst:.2e} of the swing over {result.accepted} steps")
+    assert worst < 1e-5
+
+
+def test_direct_term_reaches_the_driver_pin():
+    # Y without capacitance behind 1 kohm: right after a step, Y sits at D11 / (R + D11) of the source
+    system = single_section(ohms=50.0, farads=3 * FF)
+    modes = modes_of(system, Source(resistance=1e3, duration=0.0))
+    at_start = modes.ports(np.array([0.0]))[:, 0]
+    assert at_start[0] == pytest.approx(50 / 1050, rel=1e-12)
+    assert at_start[1] == 0.0
+    assert modes.ports(np.array([1e-9]))[:, 0] == pytest.approx([1.0, 1.0], rel=1e-9)
+
+
+# crossings
+
+@pytest.mark.parametrize("order", [(0.2, 0.8), (0.8, 0.2)])
+def test_crossings_keep_the_order_of_levels(order):
+    system = single_section()
+    modes = modes_of(system, Source(resistance=0.0, duration=0.0))
+    tau = 1e3 * 100 * FF
+    found = modal.crossings(modes, order)[:, 1]
+    assert found == pytest.approx([-math.log(1 - level) * tau for level in order], rel=1e-9)
+
+
+def test_crossing_at_the_end_of_the_ramp_converges():
+    # the driver pin behind a strong source bends at the ramp's end; Newton must not wander there
+    _, system = metal1_wire()
+    modes = modes_of(system, Source(resistance=100.0, duration=10 * PS))
+    levels = np.linspace(0.05, 0.95, 19)
+    found = modal.crossings(modes, levels)[:, 0]
+    values = np.array([modes.ports(np.array([time]))[0, 0] for time in found])
+    assert values == pytest.approx(levels, abs=1e-9)
+    assert np.all(np.diff(found) > 0)
+
+
+def test_level_never_reached_is_refused():
+    system = single_section()
+    modes = modes_of(system, Source(resistance=0.0, duration=0.0))
+    with pytest.raises(ModalError, match="net section: port 1 never reaches 110% of the source"):
+        modal.crossings(modes, 1.1)
+
+
+def test_delays_and_slews_by_hand():
+    system = single_section()
+    tau = 1e3 * 100 * FF
+    modes = modes_of(system, Source(resistance=0.0, duration=0.0))
+    delay, slew = modal.delays_and_slews(modes)
+    assert delay[1] == pytest.approx(math.log(2) * tau, rel=1e-9)
+    assert slew[1] == pytest.approx(math.log(4) * tau, rel=1e-9)
+
+
+# refused pencils
+
+def test_source_without_resistance_on_a_capacitive_port_is_refused():
+    _, system = metal1_wire()
+    with pytest.raises(ModalError, match="source resistance 0.0 ohm is not positive"):
+        modes_of(system, Source(resistance=0.0, duration=0.0))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda C: C.__setitem__((0, 0), 0.0), "diagonal entry that is not positive"),
+    (lambda C: C.__setitem__((0, 0), np.nan), "C holds a value that is not finite"),
+    (lambda C: C.__setitem__((0, 1), -1e-16), "C is not symmetric"),
+])
+def test_garbled_capacitance_is_refused(garble, message):
+    _, system = metal1_wire()
+    C = np.array(system.C)
+    garble(C)
+    with pytest.raises(ModalError, match=message):
+        modal.folded_modes("garbled", system.G, C, system.B, system.D, Source(100.0, 0.0))
+
+
+# SPICE form
+
+def test_subcircuit_writes_modes_ports_and_direct_term():
+    system = single_section(ohms=50.0, farads=3 * FF)
+    model = prima.reduce(system)
+    text = modal.subcircuit(model, "bare", ["y", "a"])
+    print(text)
+    lines = text.splitlines()
+    assert lines[1] == ".subckt bare y a" and lines[-1] == ".ends bare"
+    assert sum(line.startswith("c_m") for line in lines) == model.order
+
+    # the single mode is the net's DC mode, so it has no conductance
+    assert not any(line.startswith("r_m") for line in lines)
+    assert "r_p0 s0 t0 5.000000000000e+01" in lines
+    assert not any(line.startswith("r_p1") for line in lines)
+
+
+def test_subcircuit_with_wrong_pin_count_is_refused():
+    model = prima.reduce(single_section())
+    with pytest.raises(ModalError, match="3 pins for 2 ports"):
+        modal.subcircuit(model, "bare", ["y", "a", "b"])
+
+
+def playback_waves(net, model, folder, text):
+    """Full net and subcircuit text in one ngspice run, behind 100 ohm and a 5 ps ramp."""
+    elements = [f"r{index} n{first} n{second} {ohms:.9g}" for index, (first, second, ohms)
+                in enumerate(net.resistors)]
+    elements += [f"c{index} n{node} 0 {farads:.9g}" for index, (node, farads) in enumerate(net.capacitors)]
+    pins = [f"q{port}" for port in range(len(net.ports))]
+    probes = [f"v(n{node})" for _, node in net.ports] + [f"v({pin})" for pin in pins]
+    deck = render("playback.sp", title="modal playback test", subcircuit=text, elements="\n".join(elements),
+                  pwl="0 0 5p 1.2", driver_node=f"n{net.driver[1]}", resistance="100",
+                  reduced_pins=" ".join(pins), subcircuit_name="reduced", step="1p", stop="200p",
+                  tmax="0.1p", output="waves.txt", probes=" ".join(probes))
+    data = run_deck(deck, folder, "playback", ["waves.txt"], 1 + 2 * len(net.ports))["waves.txt"]
+    ports = len(net.ports)
+    return max(tube_error(data[:, 0], data[:, 1 + port], data[:, 0], data[:, 1 + ports + port]).error
+               for port in range(ports)) / 1.2
+
+
+@pytest.mark.ngspice
+def test_playback_sees_the_direct_term(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    # the bare driver of tests/cases/bare_driver.spef with a sink of 100 fF, so that D shows for picoseconds
+    net = read_spef(CASES / "bare_driver.spef").nets[0]
+    net.add_capacitor("u2:A", 97 * FF)
+    model = prima.reduce(mna.build(net))
+    text = modal.subcircuit(model, "reduced", ["q0", "q1"])
+    good = playback_waves(net, model, tmp_path / "good", text)
+
+    # without the 50 ohm of D the driver pin rises at once with the source, which the tube must show
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("r_p0"))
+    broken = broken.replace("b_p0 t0 0", "b_p0 s0 0")
+    bad = playback_waves(net, model, tmp_path / "bad", broken)
+    print(f"playback error {100 * good:.2e} % of swing, {100 * bad:.3f} % without D")
+    assert good < 1e-4
+    assert bad > 0.05

@@ -1,6 +1,6 @@
 # unwound-rc
 
-unwound-rc is a delay calculator for the RC nets of the sg13g2 latch ring oscillators, and a source of early wire estimates for the blocks that follow. It characterises the ring's cells in ngspice from the IHP sg13g2 kit's own netlists and writes its own Liberty, because the kit's shipped tables disagree with ngspice on those netlists by more than the 5% stage bound. It builds the RC network of each net from per-layer R and C or from SPEF, and integrates it with its own transient solver, which is held to ngspice. The reduction of the RC nets, the stage delay and the ring benches follow in later releases. The list of what is not built yet is `signoff/pending`.
+unwound-rc is a delay calculator for the RC nets of the sg13g2 latch ring oscillators, and a source of early wire estimates for the blocks that follow. It characterises the ring's cells in ngspice from the IHP sg13g2 kit's own netlists and writes its own Liberty, because the kit's shipped tables disagree with ngspice on those netlists by more than the 5% stage bound. It builds the RC network of each net from per-layer R and C or from SPEF, integrates it with its own transient solver, which is held to ngspice, and reduces it to a small passive model by block Arnoldi with a congruence projection, checked before use and played back in ngspice. The stage delay and the ring benches follow in later releases. The list of what is not built yet is `signoff/pending`.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ You need a machine with the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`
 | `make characterise` | characterises the library's cells at typ_1p20V_25C, writes their fragments and the corner library under `lib/`, and prints a table of the arcs with their grid sizes |
 | `make check` | prints the pending list, runs the tests, characterises the sample cells afresh into `build/lib/` and runs `signoff run signoff/unwound.toml` whole |
 
-Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, and `.venv/bin/python -m unwound_rc.linear` runs the linear bench on its own.
+Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, `.venv/bin/unwound-rc reduce FILE.spef --spice OUT.sp` reduces every net of a SPEF file and writes the checked models as ngspice subcircuits, and `.venv/bin/python -m unwound_rc.linear` and `.venv/bin/python -m unwound_rc.reduction` run the linear and reduction benches on their own. `.venv/bin/python -m unwound_rc.benchmark reduction` prints the time per net of MNA, reduction and checks.
 
 `make check` is the test command that CI runs (`.ci/run`). Set `CORNER=` to characterise another corner of the table below (`make characterise CORNER=slow_1p08V_125C`).
 
@@ -43,7 +43,7 @@ The characteriser reads the header, thresholds and arc list from the kit's Liber
 | `plan:bench:NAME`, `plan:fault:NAME` | a bench or planted fault of the plan that is not built yet |
 | `plan:mna:...`, `plan:wireload:...`, `plan:sta:...`, `plan:format:...` | other parts of the plan that are not built yet, or a known limitation with the rule that will lift it |
 
-A row never stands for an accuracy check. CI fails when a key starts with `unwound:arcs`, `unwound:reference`, `unwound:spec:stage_` or `unwound:spec:ring`. A cell, arc or corner whose model misses its bound is left out of the library and stands on the list by name, with its measured error. No release is cut while the list holds a row.
+A row never stands for an accuracy check. CI fails when a key starts with `unwound:arcs`, `unwound:reference`, `unwound:spec:stage_`, `unwound:spec:ring`, `unwound:spec:reduction_delay` or `unwound:spec:reduction_playback`. A cell, arc or corner whose model misses its bound is left out of the library and stands on the list by name, with its measured error. No release is cut while the list holds a row.
 
 ## Nets and the linear bench
 
@@ -63,6 +63,20 @@ The `linear` bench of `signoff` runs the same netlists in ngspice with tight opt
 
 Each sink carries the own library's sg13g2_dlhq_1 D capacitance, and the driver is a 50 ps ramp behind 2 kohm.
 
+## Reduction
+
+Before reduction, the smallest resistors of a net are shorted while their sum stays below 1e-5 of its total, and every node without capacitance is eliminated exactly, a port too. An eliminated port keeps its resistance in the direct term D, so that y = Bᵀx + Du. The reduction follows section 6 of "Passive reduced-order modeling of electromagnetic systems": a block Arnoldi basis V at s0 = 1/(Rtot Ctot) and the congruence projection Gr = VᵀGV, Cr = VᵀCV, Br = VᵀB. The order grows one block at a time, from 2 to 12, until the 20%, 50% and 80% step-response crossings of every port move by less than 0.1% or 0.01 ps. Every model must pass these checks before it is used or written, and a model that fails stops the run with the net name and the figure.
+
+| check | bound |
+|---|---|
+| Krylov containment, one step at a time on V's own blocks with an LU factor of its own | 1e-6 |
+| scaled block moments s0ᵏMk for k < 2K, against the net before elimination | 1e-10 relative |
+| Cr symmetric, Cr positive definite | 1e-12 |
+| smallest eigenvalue of Gr + Grᵀ over the largest diagonal entry of G | at least -1e-12 |
+| each port's delay and slew, reduced against full, behind 100 ohm with 10 ps and 2 kohm with 50 ps | 0.25% or 0.1 ps |
+
+The `reduction` bench of `signoff` reduces a fixed sample of twelve nets (four wires, four trees, the three SPEF cases in `tests/cases/` and a Metal1 wire of 501 nodes), prints the worst of each check and the count of rejected models, and plays each model back in ngspice as a subcircuit of decoupled modes against the full RC net behind a 50 ps ramp and 2 kohm, within 1% of the swing. The method, the figures and the known limits are in `doc/reduction.rst`.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project. The fault must turn a passing check or test into a failing one.
@@ -70,6 +84,8 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 | fault | patch | must fail |
 |---|---|---|
 | `layer_cap_x1000` | Metal1 capacitance from the tech LEF multiplied by 1000 in `layers.py` | `tests/test_layers.py`, whose Metal1 and TopMetal1 values are worked by hand from the LEF numbers |
+| `two_bases` | Cr = WᵀCV in `prima.py`, with W from a second Arnoldi run at 2 s0 | `spec:reduction_rejected` |
+| `order_minus_one` | the chosen basis loses its last column in `prima.py` | `spec:reduction_krylov` |
 
 The other faults of the plan wait for the parts they test and stand on the pending list.
 
@@ -77,7 +93,7 @@ The other faults of the plan wait for the parts they test and stand on the pendi
 
 | path | content |
 |---|---|
-| `src/unwound_rc/` | the package: `kit.py`, `layers.py`, `liberty/` (reader, lookup, writer), `characterise/`, `nets/` (net, wire and tree generators, SPEF), `mna.py`, `transient.py`, `tube.py`, `linear.py`, `spice/` (deck templates and the batch runner) |
+| `src/unwound_rc/` | the package: `kit.py`, `layers.py`, `liberty/` (reader, lookup, writer), `characterise/`, `nets/` (net, wire and tree generators, SPEF), `mna.py`, `transient.py`, `tube.py`, `linear.py`, `prima.py` (reduction and its checks), `modal.py` (modal response and SPICE form), `reduction.py` (the bench), `benchmark.py`, `spice/` (deck templates and the batch runner) |
 | `lib/<corner>/` | the committed own Liberty |
 | `signoff/` | `unwound.toml`, the locked `unwound.limits.toml` and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted faults |
