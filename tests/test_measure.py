@@ -1,8 +1,11 @@
 """Threshold crossings, delay, slew and charge."""
 
+from dataclasses import asdict
+
 import pytest
 
 from unwound_rc.characterise.measure import MeasureError, Thresholds, charge, crossing, delay_and_slew
+from unwound_rc.liberty.reader import Header
 
 NS = 1e-9
 VDD = 1.2
@@ -10,6 +13,15 @@ VDD = 1.2
 HALF = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
 UNEQUAL = Thresholds(0.4, 0.6, 0.4, 0.6, 0.1, 0.3, 0.9, 0.7, 1.0)
 SWAPPED = Thresholds(0.6, 0.4, 0.6, 0.4, 0.3, 0.1, 0.7, 0.9, 1.0)
+
+# every threshold percentage differs, so a swap or a wrong scale shows
+HEADER = Header(
+    time_unit=1e-9, capacitance_unit=1e-12, voltage_unit=1.0,
+    input_threshold_pct_rise=45, input_threshold_pct_fall=55,
+    output_threshold_pct_rise=40, output_threshold_pct_fall=65,
+    slew_lower_threshold_pct_rise=15, slew_lower_threshold_pct_fall=25,
+    slew_upper_threshold_pct_rise=85, slew_upper_threshold_pct_fall=70,
+    slew_derate_from_library=0.5, nom_voltage=VDD, nom_temperature=25, nom_process=1)
 
 # input edge over 1.0 to 1.1 ns, output edge over 1.2 to 1.5 ns
 TIME = [0.0, 1.0 * NS, 1.1 * NS, 1.2 * NS, 1.5 * NS, 3.0 * NS]
@@ -26,6 +38,31 @@ def approx_ns(value):
 def near(value):
     # approx alone allows 1e-12 absolute, which hides any picosecond or femtocoulomb error
     return pytest.approx(value, rel=1e-9, abs=0)
+
+
+# thresholds from the library header
+
+def test_thresholds_from_header():
+    assert asdict(Thresholds.from_header(HEADER)) == {
+        "input_rise": 0.45, "input_fall": 0.55, "output_rise": 0.40, "output_fall": 0.65,
+        "slew_lower_rise": 0.15, "slew_lower_fall": 0.25,
+        "slew_upper_rise": 0.85, "slew_upper_fall": 0.70,
+        "slew_derate": 0.5,
+    }
+
+
+@pytest.mark.parametrize("output_rising, expected", [
+    # input 55% at 1.045 ns; output 40% at 1.32 ns; 15% to 85% is 0.7 * 0.3 ns, over 0.5
+    (True, (0.275, 0.42)),
+    # input 45% at 1.045 ns; output 65% at 1.305 ns; 70% to 25% is 0.45 * 0.3 ns, over 0.5
+    (False, (0.26, 0.27)),
+])
+def test_header_thresholds_measure_each_edge(output_rising, expected):
+    thresholds = Thresholds.from_header(HEADER)
+    input_voltage, output_voltage = (FALL_IN, RISE_OUT) if output_rising else (RISE_IN, FALL_OUT)
+    delay, slew = delay_and_slew(TIME, input_voltage, output_voltage, VDD, not output_rising, output_rising,
+                                 thresholds)
+    assert (delay, slew) == (approx_ns(expected[0]), approx_ns(expected[1]))
 
 
 # crossings

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from unwound_rc.tube import TubeError, tube_error
+from unwound_rc.tube import WINDOW, TubeError, tube_error
 
 PS = 1e-12
 
@@ -61,3 +61,54 @@ def test_garbled_waveforms_are_refused():
         tube_error(time[:1], [0.0], time, [0.0, 1.0, 1.0])
     with pytest.raises(TubeError, match="span"):
         tube_error(time * 10, [0.0, 1.0, 1.0], time, [0.0, 1.0, 1.0])
+
+
+# limits of the input checks
+
+@pytest.mark.parametrize("step, accepted", [(0.0, False), (0.001 * PS, True)])
+def test_compared_times_must_rise_strictly(step, accepted):
+    reference_time = np.array([0.0, 1 * PS, 2 * PS])
+    time = np.array([0.0, 1 * PS, 1 * PS + step, 2 * PS])
+    values = np.array([0.0, 0.0, 1.0, 1.0])
+    if accepted:
+        assert tube_error(reference_time, [0.0, 1.0, 1.0], time, values).error == 0.0
+    else:
+        with pytest.raises(TubeError, match="increase"):
+            tube_error(reference_time, [0.0, 1.0, 1.0], time, values)
+
+
+@pytest.mark.parametrize("step, accepted", [(0.0, True), (-0.001 * PS, False)])
+def test_reference_may_repeat_a_time(step, accepted):
+    # a vertical reference edge at 1 ps against a compared edge 0.6 ps later
+    reference_time = np.array([0.0, 1 * PS, 1 * PS + step, 2 * PS])
+    reference = np.array([0.0, 0.0, 1.0, 1.0])
+    time = np.array([0.0, 1.6 * PS, 1.601 * PS, 2 * PS])
+    values = np.array([0.0, 0.0, 1.0, 1.0])
+    if accepted:
+        found = tube_error(reference_time, reference, time, values)
+        assert (found.error, found.time) == (1.0, 1 * PS)
+    else:
+        with pytest.raises(TubeError, match="increase"):
+            tube_error(reference_time, reference, time, values)
+
+
+@pytest.mark.parametrize("margin, accepted", [(0.0, True), (0.001 * PS, False)])
+def test_reference_may_start_one_window_early(margin, accepted):
+    time = np.array([0.0, 5 * PS, 10 * PS])
+    reference_time = np.array([time[0] - WINDOW - margin, 5 * PS, 10 * PS])
+    if accepted:
+        assert tube_error(reference_time, [0.6] * 3, time, [0.6] * 3).error == 0.0
+    else:
+        with pytest.raises(TubeError, match="span"):
+            tube_error(reference_time, [0.6] * 3, time, [0.6] * 3)
+
+
+@pytest.mark.parametrize("margin, accepted", [(0.0, True), (0.001 * PS, False)])
+def test_reference_may_end_one_window_late(margin, accepted):
+    time = np.array([0.0, 5 * PS, 10 * PS])
+    reference_time = np.array([0.0, 5 * PS, time[-1] + WINDOW + margin])
+    if accepted:
+        assert tube_error(reference_time, [0.6] * 3, time, [0.6] * 3).error == 0.0
+    else:
+        with pytest.raises(TubeError, match="span"):
+            tube_error(reference_time, [0.6] * 3, time, [0.6] * 3)
