@@ -332,13 +332,11 @@ MNA. Sinks carried the own library's sg13g2_dlhq_1 D capacitance.
        stays below 1e-5 of the net's total. On seed 275 the moments then
        agree to 1e-13 and the sink delays move by less than 0.1 fs. The
        proposal to scale the bound by the condition number was not taken,
-       because it would ease a gate. Finely cut wires keep the fault, which
-       stands on the pending list. The documents say that the order is
-       proven by the containment check.
-     - ``tests/test_prima.py::test_short_leg_is_shorted_and_keeps_the_moments``,
-       the net ``tree4_short_leg`` of the ``reduction`` bench, and the
-       listed miss ``test_fine_wire_meets_the_moment_bound``
-       (pending: ``plan:reduction:moments_of_fine_nets``).
+       because it would ease a gate. Finely cut nets needed a second fix,
+       B2 below. The documents say that the order is proven by the
+       containment check.
+     - ``tests/test_prima.py::test_short_leg_is_shorted_and_keeps_the_moments``
+       and the net ``tree4_short_leg`` of the ``reduction`` bench.
    * - A4
      - D and the elimination were checked only against themselves. The full
        moments, the containment and the delay reference all used the
@@ -396,6 +394,21 @@ Found while the reduction was built
      - The modal solver refuses a G or C that is not symmetric within 1e-12
        of its largest entry, or that holds a value that is not finite.
      - ``tests/test_modal.py::test_garbled_capacitance_is_refused``.
+   * - B2
+     - The reference of the moment check lost digits, not the model. Metal1
+       at 3000 um in 4000 segments (condition number 6.4e7) read a moment
+       error of 2.9e-8, and a fanout-4 tree in a 10000 um box (451 nodes,
+       K = 8) read 2.7e-10, so correct models were rejected. Recomputed in
+       long double, the reduced models agreed with the full net to 3e-12,
+       while the double full moments were 2.7e-10 off. Rounding G + s0 C to
+       double moves each diagonal entry by machine precision times its
+       conductance.
+     - high
+     - Each solve of the moment check is refined twice against a residual
+       formed from G and C apart in long double.
+     - ``tests/test_prima.py::test_fine_wire_meets_the_moment_bound``, which
+       also shows the unrefined error above the bound, and
+       ``test_refined_solve_by_hand``.
 
 Found while the first cells were built
 --------------------------------------

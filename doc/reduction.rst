@@ -115,7 +115,8 @@ and every failing figure, and nothing replaces the model.
      - The scaled block moments s0ᵏ Mk with Mk = Bᵀ (F⁻¹ C)ᵏ F⁻¹ B,
        F = G + s0 C, of the net before elimination against the reduced model
        with D in M0, for k < 2K, as a relative Frobenius error. A NaN or a
-       zero norm fails.
+       zero norm fails. Each solve is refined twice against a residual formed
+       from G and C apart in long double.
      - 1e-10
    * - Cr symmetric
      - norm(Cr - Crᵀ) / norm(Cr)
@@ -131,6 +132,13 @@ and every failing figure, and nothing replaces the model.
        80% slew, reduced against full, behind a 10 ps ramp and 100 ohm and
        behind a 50 ps ramp and 2 kohm, as a share of max(0.25%, 0.1 ps).
      - 1
+
+The refinement of the moment solves matters on finely cut nets. Rounding
+G + s0 C to double moves each diagonal entry by machine precision times its
+conductance, which reads as a change of capacitance, and the moments feel it
+in proportion to the condition number. Metal1 at 3000 um in 4000 segments has
+a condition number of 6.4e7, and its unrefined full moments missed a correct
+model by 2.9e-8. Refined, they agree to 2.2e-12.
 
 The containment check proves the order. The moment row proves the
 projection, and cannot prove the order alone. Because G and C are symmetric
@@ -190,25 +198,25 @@ committed sample.
      - 14
      - 7
      - 4.6e-15
-     - 2.9e-12
+     - 7.8e-13
      - 0.0007
-     - 4.5e-7
+     - 4.5e-07
    * - TopMetal1 1000 um, tech LEF
      - 21
      - 2
      - 6
      - 3
      - 2.6e-16
-     - 2.9e-14
+     - 3.3e-14
      - 0.0000
-     - 1.1e-6
+     - 1.1e-06
    * - Metal2 1000 um, tech LEF
      - 21
      - 2
      - 8
      - 4
      - 1.9e-15
-     - 4.2e-13
+     - 1.0e-14
      - 0.0000
      - 0
    * - Metal2 1000 um, setRC.tcl
@@ -217,16 +225,16 @@ committed sample.
      - 12
      - 6
      - 5.3e-16
-     - 4.9e-13
+     - 6.3e-14
      - 0.0006
-     - 4.3e-7
+     - 4.3e-07
    * - fanout-4 tree, 400 um box
      - 24
      - 5
      - 15
      - 3
      - 4.4e-16
-     - 2.5e-13
+     - 1.9e-13
      - 0.0000
      - 0
    * - fanout-4 tree, 400 um box, seed 275 (6e-5 um leg)
@@ -235,7 +243,7 @@ committed sample.
      - 13
      - 3
      - 4.4e-16
-     - 9.9e-14
+     - 6.6e-14
      - 0.0001
      - 0
    * - fanout-8 tree, 2000 um box
@@ -244,9 +252,9 @@ committed sample.
      - 35
      - 4
      - 1.5e-13
-     - 1.7e-12
+     - 7.0e-13
      - 0.0000
-     - 5.8e-8
+     - 5.8e-08
    * - fanout-8 tree, 10 um box (exact)
      - 17
      - 9
@@ -262,7 +270,7 @@ committed sample.
      - 6
      - 3
      - 2.2e-16
-     - 1.9e-14
+     - 5.6e-15
      - 0.0000
      - 7.8e-18
    * - ``bare_driver.spef`` (exact)
@@ -280,7 +288,7 @@ committed sample.
      - 1
      - 2
      - 0
-     - 3.0e-15
+     - 6.0e-16
      - 0
      - 0
    * - Metal1 3000 um in 500 segments
@@ -289,39 +297,69 @@ committed sample.
      - 14
      - 7
      - 1.5e-14
-     - 3.9e-11
+     - 2.0e-13
      - 0.0011
-     - 4.5e-7
+     - 4.5e-07
 
 The bench prints the worst of each column as ``krylov``, ``moments``,
 ``delay`` and ``playback``, and the count of rejected models as ``rejected``.
 ``signoff`` bounds them by 1e-6, 1e-10, 1, 1% and 0. A playback error of 0
 means that the modal waveform came within the tube at every ngspice point.
 The bench log also prints the largest difference at equal times, which was
-1.1e-6% of the swing at most. A test removes D from the subcircuit of a bare
+7.2e-5% of the swing at most. A test removes D from the subcircuit of a bare
 driver with a 100 fF sink, and playback then reads 18% of the swing.
 
 Two planted faults guard the checks. ``two_bases`` projects Cr with a second
 basis built at 2 s0, which leaves Cr asymmetric by 0.05 to 0.17 of its norm,
 and the bench rejects 10 of its 12 models. ``order_minus_one`` drops the last
-column of the chosen basis, and the containment reads between 3e-4 and 1.0
+column of the chosen basis, and the containment reads between 7e-5 and 1.0
 while most moment figures still pass.
 
 Speed
 -----
 
 ``python -m unwound_rc.benchmark reduction`` times MNA, reduction and every
-check per net, on one core, over 21 fixed nets of 3 to 475 nodes with 2 to 9
-ports, and prints the medians by size. The target is 1 ms a net of up to 50
-nodes, and it is not met. BENCHMARK_PLACEHOLDER
+check per net, on one core, over 21 fixed nets of 3 to 201 nodes with 2 to 9
+ports (Metal1 wires, trees of fanout 1 to 8 and the SPEF case, with
+receivers), and prints the medians of 15 repeats by size. The target is 1 ms
+a net of up to 50 nodes, and it is not met. The run below was made with that
+command on one 2.0 GHz Xeon core of this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - count
+     - MNA (ms)
+     - reduction (ms)
+     - checks (ms)
+     - total, median (ms)
+     - total, worst (ms)
+   * - up to 50 nodes
+     - 15
+     - 0.34
+     - 5.3
+     - 7.2
+     - 13.0
+     - 24.1
+   * - 51 to 201 nodes
+     - 6
+     - 1.4
+     - 21.3
+     - 17.7
+     - 38.9
+     - 95.4
+
+The dense MNA meets its part of the target. The rest goes to the exact
+modal timing: every order step and the delay check search crossings with
+Newton steps, and each numpy call costs about 2 us on this machine, so a
+small net spends most of its time in call overhead rather than arithmetic.
+Repeated runs move the medians by about 30%. The miss stands on the pending
+list as ``plan:benchmark:reduction_speed``.
 
 Known limits
 ------------
 
-- The moment row cannot be met on a finely cut net. Metal1 at 3000 um in 4000
-  segments has a condition number of 6.4e7 for G + s0 C, and round-off in V
-  leaves a moment error of 1.5e-8, so that model is rejected although its
-  delays agree. The bench sample stays below 4e-11. This stands on the
-  pending list as ``plan:reduction:moments_of_fine_nets``.
-- The delay check is made with two fixed drivers. The stage step will time
-  each net with its own driver.
+The delay check is made with two fixed drivers, 100 ohm and 2 kohm. The stage
+step will time each net with its own driver. Two checks still cost more than
+the reduction's budget of speed, as the previous section shows.

@@ -448,14 +448,25 @@ def test_sparse_and_dense_nets_reduce_alike(monkeypatch):
                                    rel=1e-9)
 
 
-# listed miss
+# reference moments
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:reduction:moments_of_fine_nets: Metal1 3000 um in "
-                                       "4000 segments gives a moment error of 1.5e-8")
-def test_fine_wire_meets_the_moment_bound():
-    # G + s0 C of 4000 segments has a condition number near 6e7, which round-off in V turns into moment errors
+def test_fine_wire_meets_the_moment_bound(monkeypatch):
+    # G + s0 C of 4000 segments has a condition number near 6.4e7; rounding G + s0 C to double
+    # alone put the full moments 3e-8 off, which the refined solves remove
     system = metal1_wire(segments=4000)
     model = prima.reduce(system)
     error = prima.moment_error(system, model)
-    print(f"moment error {error:.2e} against {prima.MOMENT_BOUND:g}")
+    monkeypatch.setattr(prima, "REFINEMENTS", 0)
+    unrefined = prima.moment_error(system, model)
+    print(f"moment error {error:.2e}, {unrefined:.2e} without refinement, against {prima.MOMENT_BOUND:g}")
     assert error <= prima.MOMENT_BOUND
+    assert unrefined > prima.MOMENT_BOUND
+
+
+def test_refined_solve_by_hand():
+    # 1 S and 1 F at s0 = 1e-12: x = b / (1 + 1e-12), which double rounding of G + s0 C cannot hold exactly
+    G = np.array([[1.0]])
+    C = np.array([[1.0]])
+    solve = prima.refined_solver(G, C, 1e-12, "one")
+    found = solve(np.array([[1.0]]))[0, 0]
+    assert found == pytest.approx(1 / (1 + 1e-12), rel=1e-15)

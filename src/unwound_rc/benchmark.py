@@ -16,7 +16,7 @@ from .nets import read_spef, tree, wire  # noqa: E402
 
 # fanouts and boxes of the generated trees, wire lengths, and the target
 FANOUTS = (1, 2, 4, 8)
-BOXES_UM = (100, 300, 1000, 3000)
+BOXES_UM = (300, 1000, 3000, 10000)
 WIRES_UM = (300, 1000, 3000, 10000)
 SMALL_NODES = 50
 TARGET_MS = 1.0
@@ -49,30 +49,31 @@ def timed(action, repeats):
 def reduction(repeats=REPEATS, log=print):
     """Time MNA, reduction and checks per net, and print the figures."""
     rows = []
+    rejected = 0
     log(f"{'net':<16} {'nodes':>5} {'ports':>5} {'q':>4} {'mna ms':>8} {'reduce ms':>10} {'check ms':>9} "
         f"{'total ms':>9}")
     for net in benchmark_nets():
         build_ms, system = timed(lambda: mna.build(net), repeats)
         reduce_ms, model = timed(lambda: prima.reduce(system), repeats)
         check_ms, report = timed(lambda: prima.check(system, model), repeats)
-        if report.failures():
-            raise prima.ReductionError(f"net {net.name}: {'; '.join(report.failures())}")
         total = build_ms + reduce_ms + check_ms
-        rows.append((len(net.nodes), total, check_ms))
+        rows.append((len(net.nodes), total, build_ms, reduce_ms, check_ms))
+        rejected += bool(report.failures())
+        note = f"  rejected: {'; '.join(report.failures())}" if report.failures() else ""
         log(f"{net.name:<16} {len(net.nodes):>5} {len(net.ports):>5} {model.order:>4} {build_ms:>8.3f} "
-            f"{reduce_ms:>10.3f} {check_ms:>9.3f} {total:>9.3f}")
+            f"{reduce_ms:>10.3f} {check_ms:>9.3f} {total:>9.3f}{note}")
 
     # summarise by size
-    small = [total for nodes, total, _ in rows if nodes <= SMALL_NODES]
-    large = [total for nodes, total, _ in rows if nodes > SMALL_NODES]
-    checks = [check for nodes, _, check in rows if nodes <= SMALL_NODES]
+    small = [row for row in rows if row[0] <= SMALL_NODES]
+    large = [row for row in rows if row[0] > SMALL_NODES]
     log("")
     log(f"nets of at most {SMALL_NODES} nodes: {len(small)}, target {TARGET_MS:g} ms a net on one core")
-    print(f"small_nets_median_ms = {statistics.median(small):.4g}")
-    print(f"small_nets_worst_ms = {max(small):.4g}")
-    print(f"small_nets_check_median_ms = {statistics.median(checks):.4g}")
-    print(f"large_nets_median_ms = {statistics.median(large):.4g}")
-    print(f"large_nets_worst_ms = {max(large):.4g}")
+    print(f"rejected = {rejected}")
+    for label, group in (("small", small), ("large", large)):
+        print(f"{label}_nets_median_ms = {statistics.median(row[1] for row in group):.4g}")
+        print(f"{label}_nets_worst_ms = {max(row[1] for row in group):.4g}")
+        for column, part in ((2, "mna"), (3, "reduce"), (4, "check")):
+            print(f"{label}_nets_{part}_median_ms = {statistics.median(row[column] for row in group):.4g}")
     return rows
 
 

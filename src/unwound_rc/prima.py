@@ -44,6 +44,9 @@ CHECK_SOURCES = (modal.Source(resistance=100.0, duration=10e-12),
                  modal.Source(resistance=2e3, duration=50e-12))
 THRESHOLDS = (0.2, 0.5, 0.8)
 
+# refinement steps of each solve behind the moment check
+REFINEMENTS = 2
+
 # full nets above this size are timed by the transient solver rather than by their modes
 MODAL_NODES = 1500
 TRANSIENT_RELTOL = 1e-5
@@ -327,6 +330,40 @@ def moments(solve, C, B, D, s0, count):
     return found
 
 
+def extended_product(matrix, vectors):
+    """matrix @ vectors in extended precision, for a dense or sparse matrix."""
+    if sp.issparse(matrix):
+        entries = matrix.tocoo()
+        product = np.zeros(vectors.shape, dtype=np.longdouble)
+        np.add.at(product, entries.row, entries.data.astype(np.longdouble)[:, None] * vectors[entries.col])
+        return product
+    return np.asarray(matrix, dtype=np.longdouble) @ vectors
+
+
+def refined_solver(G, C, s0, name):
+    """Solves with G + s0 C, refined against residuals formed from G and C apart in extended precision.
+
+    Rounding G + s0 C to double moves each diagonal entry by machine precision
+    times its conductance, which reads as a change of capacitance that the
+    moments feel in proportion to the condition number. On Metal1 at 3000 um in
+    4000 segments the unrefined full moments were 3e-8 off. Where long double is
+    no wider than double the refinement gains nothing and costs little.
+    """
+    matrix = (G + s0 * C).tocsc() if sp.issparse(G) else np.asarray(G) + s0 * np.asarray(C)
+    factor = Factor(matrix, name, "lu")
+    scale = np.longdouble(s0)
+
+    def solve(right):
+        right = np.asarray(right, dtype=float)
+        solution = factor.solve(right)
+        for _ in range(REFINEMENTS):
+            wide = solution.astype(np.longdouble)
+            residual = right.astype(np.longdouble) - extended_product(G, wide) - scale * extended_product(C, wide)
+            solution = solution + factor.solve(residual.astype(float))
+        return solution
+    return solve
+
+
 def moment_error(mna, model):
     """Largest relative Frobenius error of the scaled moments for k < 2K.
 
@@ -338,18 +375,15 @@ def moment_error(mna, model):
 
     # the full moments come from the net before elimination, which holds D implicitly
     G, C, B = mna.unreduced()
-    matrix = (G + model.s0 * C).tocsc() if sp.issparse(G) else G + model.s0 * C
-    full_factor = Factor(matrix, mna.name, "lu")
     B = dense(B).astype(float)
-    full = moments(full_factor.solve, C, B, np.zeros((B.shape[1], B.shape[1])), model.s0, count)
-    reduced_matrix = model.Gr + model.s0 * model.Cr
-    if not reduced_matrix.size:
+    full = moments(refined_solver(G, C, model.s0, mna.name), C, B, np.zeros((B.shape[1], B.shape[1])),
+                   model.s0, count)
+    if not model.Gr.size:
         return math.inf
     try:
-        reduced_factor = scipy.linalg.lu_factor(reduced_matrix)
-        reduced = moments(lambda right: scipy.linalg.lu_solve(reduced_factor, right), model.Cr, model.Br,
+        reduced = moments(refined_solver(model.Gr, model.Cr, model.s0, model.name), model.Cr, model.Br,
                           model.D, model.s0, count)
-    except (ValueError, np.linalg.LinAlgError):
+    except (ValueError, np.linalg.LinAlgError, ReductionError):
         return math.inf
     worst = 0.0
     for expected, found in zip(full, reduced):
