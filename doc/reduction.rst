@@ -319,7 +319,7 @@ Speed
 -----
 
 ``python -m unwound_rc.benchmark reduction`` times MNA, reduction and every
-check per net, on one core, over 21 fixed nets of 3 to 201 nodes with 2 to 9
+check per net, on one core, over 21 fixed nets of 5 to 541 nodes with 2 to 9
 ports (Metal1 wires, trees of fanout 1 to 8 and the SPEF case, with
 receivers), and prints the medians of 15 repeats by size. The target is 1 ms
 a net of up to 50 nodes, and it is not met. The run below was made with that
@@ -336,26 +336,29 @@ command on one 2.0 GHz Xeon core of this machine.
      - total, median (ms)
      - total, worst (ms)
    * - up to 50 nodes
-     - 15
-     - 0.34
-     - 5.3
-     - 7.2
-     - 13.0
-     - 24.1
-   * - 51 to 201 nodes
-     - 6
-     - 1.4
-     - 21.3
-     - 17.7
-     - 38.9
-     - 95.4
+     - 11
+     - 0.43
+     - 5.4
+     - 10.0
+     - 15.7
+     - 31.9
+   * - 51 to 541 nodes
+     - 10
+     - 1.5
+     - 21.0
+     - 67.2
+     - 99.0
+     - 338.5
 
 The dense MNA meets its part of the target. The rest goes to the exact
-modal timing: every order step and the delay check search crossings with
-Newton steps, and each numpy call costs about 2 us on this machine, so a
-small net spends most of its time in call overhead rather than arithmetic.
-Repeated runs move the medians by about 30%. The miss stands on the pending
-list as ``plan:benchmark:reduction_speed``.
+modal timing and to the refined moments. Every order step and the delay
+check search crossings with Newton steps, and each numpy call costs about
+2 us on this machine, so a small net spends most of its time in call overhead
+rather than arithmetic. On the largest nets the checks are ruled by the
+eigendecomposition of the full net (about 100 ms at 541 nodes) and by the
+long double residuals of the moment check. Repeated runs move the medians by
+up to 30%. The miss stands on the pending list as
+``plan:benchmark:reduction_speed``.
 
 Known limits
 ------------

@@ -330,18 +330,28 @@ def moments(solve, C, B, D, s0, count):
     return found
 
 
-def extended_product(matrix, vectors):
-    """matrix @ vectors in extended precision, for a dense or sparse matrix."""
-    if sp.issparse(matrix):
-        entries = matrix.tocoo()
+class ExtendedProduct:
+    """matrix @ vectors in long double, for a dense or sparse matrix converted once."""
+
+    def __init__(self, matrix):
+        if sp.issparse(matrix):
+            entries = matrix.tocoo()
+            self.rows, self.columns = entries.row, entries.col
+            self.values = entries.data.astype(np.longdouble)[:, None]
+            self.dense = None
+        else:
+            self.dense = np.asarray(matrix, dtype=np.longdouble)
+
+    def __call__(self, vectors):
+        if self.dense is not None:
+            return self.dense @ vectors
         product = np.zeros(vectors.shape, dtype=np.longdouble)
-        np.add.at(product, entries.row, entries.data.astype(np.longdouble)[:, None] * vectors[entries.col])
+        np.add.at(product, self.rows, self.values * vectors[self.columns])
         return product
-    return np.asarray(matrix, dtype=np.longdouble) @ vectors
 
 
 def refined_solver(G, C, s0, name):
-    """Solves with G + s0 C, refined against residuals formed from G and C apart in extended precision.
+    """Solves with G + s0 C, refined against residuals formed from G and C apart in long double.
 
     Rounding G + s0 C to double moves each diagonal entry by machine precision
     times its conductance, which reads as a change of capacitance that the
@@ -351,14 +361,16 @@ def refined_solver(G, C, s0, name):
     """
     matrix = (G + s0 * C).tocsc() if sp.issparse(G) else np.asarray(G) + s0 * np.asarray(C)
     factor = Factor(matrix, name, "lu")
+    conductance, capacitance = ExtendedProduct(G), ExtendedProduct(C)
     scale = np.longdouble(s0)
 
     def solve(right):
         right = np.asarray(right, dtype=float)
+        wide_right = right.astype(np.longdouble)
         solution = factor.solve(right)
         for _ in range(REFINEMENTS):
             wide = solution.astype(np.longdouble)
-            residual = right.astype(np.longdouble) - extended_product(G, wide) - scale * extended_product(C, wide)
+            residual = wide_right - conductance(wide) - scale * capacitance(wide)
             solution = solution + factor.solve(residual.astype(float))
         return solution
     return solve

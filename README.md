@@ -42,6 +42,7 @@ The characteriser reads the header, thresholds and arc list from the kit's Liber
 | `plan:arcs:KIND` | a kind of table that the library does not hold yet (constraints, power) |
 | `plan:bench:NAME`, `plan:fault:NAME` | a bench or planted fault of the plan that is not built yet |
 | `plan:mna:...`, `plan:wireload:...`, `plan:sta:...`, `plan:format:...` | other parts of the plan that are not built yet, or a known limitation with the rule that will lift it |
+| `plan:benchmark:NAME` | a speed target that a benchmark does not meet yet, with the measured figure |
 
 A row never stands for an accuracy check. CI fails when a key starts with `unwound:arcs`, `unwound:reference`, `unwound:spec:stage_`, `unwound:spec:ring`, `unwound:spec:reduction_delay` or `unwound:spec:reduction_playback`. A cell, arc or corner whose model misses its bound is left out of the library and stands on the list by name, with its measured error. No release is cut while the list holds a row.
 
