@@ -6,11 +6,9 @@ import shutil
 import numpy as np
 import pytest
 
-from unwound_rc import layers, linear, mna, modal, prima, transient
+from unwound_rc import layers, linear, mna, modal, prima, reduction, transient
 from unwound_rc.modal import ModalError, Source
 from unwound_rc.nets import Net, read_spef, wire
-from unwound_rc.spice import render, run_deck
-from unwound_rc.tube import tube_error
 
 PS = 1e-12
 FF = 1e-15
@@ -187,21 +185,12 @@ def test_subcircuit_with_wrong_pin_count_is_refused():
         modal.subcircuit(model, "bare", ["y", "a", "b"])
 
 
-def playback_waves(net, model, folder, text):
-    """Full net and subcircuit text in one ngspice run, behind 100 ohm and a 5 ps ramp."""
-    elements = [f"r{index} n{first} n{second} {ohms:.9g}" for index, (first, second, ohms)
-                in enumerate(net.resistors)]
-    elements += [f"c{index} n{node} 0 {farads:.9g}" for index, (node, farads) in enumerate(net.capacitors)]
-    pins = [f"q{port}" for port in range(len(net.ports))]
-    probes = [f"v(n{node})" for _, node in net.ports] + [f"v({pin})" for pin in pins]
-    deck = render("playback.sp", title="modal playback test", subcircuit=text, elements="\n".join(elements),
-                  pwl="0 0 5p 1.2", driver_node=f"n{net.driver[1]}", resistance="100",
-                  reduced_pins=" ".join(pins), subcircuit_name="reduced", step="1p", stop="200p",
-                  tmax="0.1p", output="waves.txt", probes=" ".join(probes))
-    data = run_deck(deck, folder, "playback", ["waves.txt"], 1 + 2 * len(net.ports))["waves.txt"]
-    ports = len(net.ports)
-    return max(tube_error(data[:, 0], data[:, 1 + port], data[:, 0], data[:, 1 + ports + port]).error
-               for port in range(ports)) / 1.2
+def playback_error(net, model, folder, text):
+    """Tube error of a subcircuit text against the full net behind 100 ohm and a 5 ps ramp, % of swing."""
+    deck = reduction.playback_deck(net, model, 200 * PS, f"{net.name}.txt", resistance=100.0, ramp=5 * PS)
+    deck = deck.replace(modal.subcircuit(model, reduction.SUBCIRCUIT, ["q0", "q1"]), text)
+    assert text in deck
+    return reduction.playback(net, model, folder, deck=deck, stop=200 * PS)[0]
 
 
 @pytest.mark.ngspice
@@ -212,13 +201,13 @@ def test_playback_sees_the_direct_term(tmp_path):
     net = read_spef(CASES / "bare_driver.spef").nets[0]
     net.add_capacitor("u2:A", 97 * FF)
     model = prima.reduce(mna.build(net))
-    text = modal.subcircuit(model, "reduced", ["q0", "q1"])
-    good = playback_waves(net, model, tmp_path / "good", text)
+    text = modal.subcircuit(model, reduction.SUBCIRCUIT, ["q0", "q1"])
+    good = playback_error(net, model, tmp_path / "good", text)
 
     # without the 50 ohm of D the driver pin rises at once with the source, which the tube must show
     broken = "\n".join(line for line in text.splitlines() if not line.startswith("r_p0"))
     broken = broken.replace("b_p0 t0 0", "b_p0 s0 0")
-    bad = playback_waves(net, model, tmp_path / "bad", broken)
-    print(f"playback error {100 * good:.2e} % of swing, {100 * bad:.3f} % without D")
-    assert good < 1e-4
-    assert bad > 0.05
+    bad = playback_error(net, model, tmp_path / "bad", broken)
+    print(f"playback error {good:.2e} % of swing, {bad:.3f} % without D")
+    assert good < 1e-2
+    assert bad > 5

@@ -427,6 +427,14 @@ def test_expansion_point_that_is_not_positive_is_refused(s0):
         prima.reduce(metal2_wire(), s0=s0)
 
 
+def test_column_that_is_not_finite_names_the_net(monkeypatch):
+    system = metal2_wire()
+    arnoldi, _ = basis_of(system, 1)
+    arnoldi.following = arnoldi.following * np.nan
+    with pytest.raises(ReductionError, match="net metal2: block 2: a Krylov column has norm nan"):
+        arnoldi.extend()
+
+
 def test_garbled_matrices_are_refused():
     system = metal2_wire()
     system.C = np.array(system.C)

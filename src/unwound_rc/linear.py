@@ -66,12 +66,17 @@ def stop_time(net):
     return RAMP + 6 * (DRIVER_RESISTANCE + net.total_resistance()) * net.total_capacitance()
 
 
-def ngspice_deck(net, stop, output):
+def spice_elements(net):
+    """The net's resistors and grounded capacitors as SPICE lines on nodes n0, n1 and so on."""
     elements = [f"r{index} n{first} n{second} {ohms:.9g}" for index, (first, second, ohms)
                 in enumerate(net.resistors)]
     elements += [f"c{index} n{node} 0 {farads:.9g}" for index, (node, farads) in enumerate(net.capacitors)]
+    return "\n".join(elements)
+
+
+def ngspice_deck(net, stop, output):
     probes = " ".join(f"v(n{node})" for _, node in net.ports)
-    return render("linear.sp", title=f"linear bench: net {net.name}", elements="\n".join(elements),
+    return render("linear.sp", title=f"linear bench: net {net.name}", elements=spice_elements(net),
                   pwl=f"0 0 {RAMP:.6e} {VDD}", driver_node=f"n{net.driver[1]}",
                   resistance=f"{DRIVER_RESISTANCE:g}", step=f"{stop / 2000:.6e}", stop=f"{stop:.6e}",
                   tmax="0.1p", output=output, probes=probes)

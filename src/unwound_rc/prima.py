@@ -1,9 +1,7 @@
 """Block Arnoldi reduction with a congruence projection.
 
-The method is that of section 6 of "Passive reduced-order modeling of
-electromagnetic systems" (Cangellaris and Zhao): an orthonormal basis V of the
-block Krylov space of A = -(G + s0 C)⁻¹ C and R = (G + s0 C)⁻¹ B, built as in
-section 3, projects G, C and B by congruence.
+After section 6 of "Passive reduced-order modeling of electromagnetic systems",
+with the block Arnoldi basis of its section 3.
 """
 
 import math
@@ -152,6 +150,7 @@ class Arnoldi:
     """Block Arnoldi basis of the Krylov space of A and R, grown a block at a time."""
 
     def __init__(self, mna, s0):
+        self.name = mna.name
         self.C = mna.C
         self.factor = Factor(shifted(mna, s0), mna.name, "cholesky")
         self.blocks = []
@@ -159,7 +158,10 @@ class Arnoldi:
         self.exhausted = False
 
     def extend(self):
-        block = orthogonalise(self.blocks, self.following)
+        try:
+            block = orthogonalise(self.blocks, self.following)
+        except ReductionError as error:
+            raise ReductionError(f"net {self.name}: block {len(self.blocks) + 1}: {error}") from None
         if block.shape[1] == 0:
             self.exhausted = True
             return

@@ -1,4 +1,4 @@
-"""Reduction bench: Krylov containment, moments, passivity, delays and ngspice playback."""
+"""Reduction bench against ngspice."""
 
 import os
 import sys
@@ -74,31 +74,29 @@ def stop_time(net):
     return linear.stop_time(net)
 
 
-def playback_deck(net, model, stop, output):
+def playback_deck(net, model, stop, output, resistance=DRIVER_RESISTANCE, ramp=RAMP):
     """One deck that holds the full net and the modal form, each behind its own driver."""
-    elements = [f"r{index} n{first} n{second} {ohms:.9g}" for index, (first, second, ohms)
-                in enumerate(net.resistors)]
-    elements += [f"c{index} n{node} 0 {farads:.9g}" for index, (node, farads) in enumerate(net.capacitors)]
     pins = [f"q{port}" for port in range(len(net.ports))]
     probes = [f"v(n{node})" for _, node in net.ports] + [f"v({pin})" for pin in pins]
     return render("playback.sp", title=f"reduction bench playback: net {net.name}",
-                  subcircuit=modal.subcircuit(model, SUBCIRCUIT, pins), elements="\n".join(elements),
-                  pwl=f"0 0 {RAMP:.6e} {VDD}", driver_node=f"n{net.driver[1]}",
-                  resistance=f"{DRIVER_RESISTANCE:g}", reduced_pins=" ".join(pins),
-                  subcircuit_name=SUBCIRCUIT, step=f"{stop / POINTS:.6e}", stop=f"{stop:.6e}",
-                  tmax=f"{max(FINEST_STEP, stop / 20000):.6e}", output=output, probes=" ".join(probes))
+                  subcircuit=modal.subcircuit(model, SUBCIRCUIT, pins), elements=linear.spice_elements(net),
+                  pwl=f"0 0 {ramp:.6e} {VDD}", driver_node=f"n{net.driver[1]}", resistance=f"{resistance:g}",
+                  reduced_pins=" ".join(pins), subcircuit_name=SUBCIRCUIT, step=f"{stop / POINTS:.6e}",
+                  stop=f"{stop:.6e}", tmax=f"{max(FINEST_STEP, stop / 20000):.6e}", output=output,
+                  probes=" ".join(probes))
 
 
-def playback(net, model, folder):
+def playback(net, model, folder, deck=None, stop=None):
     """Worst tube error of the modal form against the full net in one ngspice run, % of swing.
 
-    The largest difference at equal times comes second, for the log.
+    The largest difference at equal times comes second, for the log. A deck of
+    playback.sp may be given in place of the bench's own.
     """
-    stop = stop_time(net)
+    stop = stop_time(net) if stop is None else stop
     output = f"{net.name}.txt"
     ports = len(net.ports)
-    data = run_deck(playback_deck(net, model, stop, output), folder, net.name, [output],
-                    1 + 2 * ports)[output]
+    deck = playback_deck(net, model, stop, output) if deck is None else deck
+    data = run_deck(deck, folder, net.name, [output], 1 + 2 * ports)[output]
     worst = 0.0
     for port in range(ports):
         found = tube_error(data[:, 0], data[:, 1 + port], data[:, 0], data[:, 1 + ports + port])
