@@ -132,6 +132,14 @@ def test_level_never_reached_is_refused():
         modal.crossings(modes, 1.1)
 
 
+def test_search_that_does_not_settle_is_refused(monkeypatch):
+    _, system = metal1_wire()
+    modes = modes_of(system, Source(resistance=100.0, duration=10 * PS))
+    monkeypatch.setattr(modal, "NEWTON_STEPS", 1)
+    with pytest.raises(ModalError, match="net metal1_3000: crossing search did not settle in 1 steps"):
+        modal.crossings(modes, 0.5)
+
+
 def test_delays_and_slews_by_hand():
     system = single_section()
     tau = 1e3 * 100 * FF

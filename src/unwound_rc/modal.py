@@ -203,6 +203,8 @@ def crossings(modes, levels):
         t = following
         if done:
             break
+    else:
+        raise ModalError(f"net {modes.name}: crossing search did not settle in {NEWTON_STEPS} steps")
     times[moving] = t
     return times.reshape(len(levels), ports)
 
