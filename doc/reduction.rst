@@ -168,8 +168,8 @@ returns the model and its report.
 The reduction bench
 -------------------
 
-``python -m unwound_rc.reduction`` reduces a fixed sample of nets, checks each
-model and plays it back in ngspice. Every sink carries the own library's
+``python -m unwound_rc.reduction`` reduces a fixed sample of nets, the five of
+the linear bench first, checks each model and plays it back in ngspice. Every sink carries the own library's
 sg13g2_dlhq_1 D capacitance (2.80 fF at typ_1p20V_25C). Playback runs one deck
 per net (``src/unwound_rc/spice/playback.sp``) that holds the full RC net and
 the modal subcircuit, each behind its own 50 ps ramp and 2 kohm, with
@@ -210,15 +210,6 @@ committed sample.
      - 3.3e-14
      - 0.0000
      - 1.1e-06
-   * - Metal2 1000 um, tech LEF
-     - 21
-     - 2
-     - 8
-     - 4
-     - 1.9e-15
-     - 1.0e-14
-     - 0.0000
-     - 0
    * - Metal2 1000 um, setRC.tcl
      - 21
      - 2
@@ -235,6 +226,24 @@ committed sample.
      - 3
      - 4.4e-16
      - 1.9e-13
+     - 0.0000
+     - 0
+   * - ``n1`` of ``inv_to_latch.spef`` (exact)
+     - 6
+     - 3
+     - 6
+     - 3
+     - 2.2e-16
+     - 5.6e-15
+     - 0.0000
+     - 7.8e-18
+   * - Metal2 1000 um, tech LEF
+     - 21
+     - 2
+     - 8
+     - 4
+     - 1.9e-15
+     - 1.0e-14
      - 0.0000
      - 0
    * - fanout-4 tree, 400 um box, seed 275 (6e-5 um leg)
@@ -264,15 +273,6 @@ committed sample.
      - 1.4e-13
      - 0.0000
      - 9.2e-16
-   * - ``n1`` of ``inv_to_latch.spef`` (exact)
-     - 6
-     - 3
-     - 6
-     - 3
-     - 2.2e-16
-     - 5.6e-15
-     - 0.0000
-     - 7.8e-18
    * - ``bare_driver.spef`` (exact)
      - 2
      - 2

@@ -14,7 +14,7 @@ def test_reduce_writes_every_net_of_the_spef(tmp_path, capsys):
     assert text.startswith("* reduced models of inv_to_latch.spef")
     assert ".subckt n1 p0 p1 p2" in text and ".subckt n2 p0 p1" in text
     assert "* pin p1 is u2:D" in text
-    assert not (tmp_path / "models.sp.partial").exists()
+    assert not (tmp_path / "models.sp.tmp").exists()
 
 
 def test_rejected_model_writes_nothing(tmp_path, capsys, monkeypatch):
@@ -31,7 +31,7 @@ def test_rejected_model_writes_nothing(tmp_path, capsys, monkeypatch):
     assert cli.main(["reduce", str(CASES / "inv_to_latch.spef"), "--spice", str(out)]) == 1
     assert "net n2: reduced model rejected: moment error 0.001 above 1e-10" in capsys.readouterr().err
     assert not out.exists()
-    assert not (tmp_path / "models.sp.partial").exists()
+    assert not (tmp_path / "models.sp.tmp").exists()
 
 
 def test_unknown_net_is_refused(capsys):

@@ -23,8 +23,9 @@ def test_sample_holds_the_planned_nets():
     for sample in samples:
         print(f"{sample.net.name}: {sample.about}, {len(sample.net.nodes)} nodes, {len(sample.net.ports)} ports")
     about = [sample.about for sample in samples]
-    assert about[:5] == ["Metal1 3000 um, tech LEF", "TopMetal1 1000 um, tech LEF", "Metal2 1000 um, tech LEF",
-                         "Metal2 1000 um, setRC.tcl", "fanout-4 tree in a 400 um box"]
+    linear_about = [sample.about for sample in reduction.linear.sample_nets()]
+    assert about[:len(linear_about)] == linear_about
+    assert "Metal2 1000 um, tech LEF" in about
     for case in ("inv_to_latch.spef", "bare_driver.spef", "via_pair.spef"):
         assert f"net n1 of {case}" in about
 

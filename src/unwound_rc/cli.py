@@ -12,7 +12,7 @@ from .characterise.measure import MeasureError
 from .characterise.plan import PlanError
 from .characterise.simulate import CharacteriseError
 from .liberty import LibertyError
-from .liberty.writer import WriterError, merge_library, write_fragment
+from .liberty.writer import WriterError, merge_library, write_fragment, write_whole
 from .nets import NetError, SpefError, read_spef
 from .spice import SpiceError, SpicePool
 
@@ -88,8 +88,8 @@ def command_reduce(arguments):
     print(f"{'net':<24} {'nodes':>6} {'ports':>5} {'q':>4} {'K':>3} {'krylov':>9} {'moments':>9} "
           f"{'delay':>7}  note")
     for net in nets:
-        for pin, node in net.sinks:
-            if arguments.receiver_ff:
+        if arguments.receiver_ff:
+            for _, node in net.sinks:
                 net.add_capacitor(net.nodes[node], arguments.receiver_ff * 1e-15)
         system = mna.build(net)
         model, report = prima.reduce_checked(system)
@@ -101,13 +101,11 @@ def command_reduce(arguments):
             texts.append("\n".join(f"* pin p{index} is {pin}" for index, (pin, _) in enumerate(net.ports)) + "\n")
             texts.append(modal.subcircuit(model, net.name, pins))
 
-    # write whole or not at all
+    # write only once every net has passed
     if arguments.spice:
-        path = Path(arguments.spice)
-        partial = path.with_name(path.name + ".partial")
-        partial.write_text(f"* reduced models of {spef.path.name}, written by unwound-rc reduce\n" + "".join(texts))
-        partial.replace(path)
-        print(f"wrote {path}")
+        write_whole(arguments.spice, f"* reduced models of {spef.path.name}, written by unwound-rc reduce\n"
+                    + "".join(texts))
+        print(f"wrote {arguments.spice}")
 
 
 def command_layers(arguments):

@@ -11,12 +11,13 @@ from . import layers, linear, mna, modal, prima, transient
 from .liberty import LibertyError
 from .nets import NetError, SpefError, tree, wire
 from .nets.spef import read_spef
+from .linear import Sample
 from .spice import SpiceError, render, run_deck
 from .tube import TubeError, tube_error
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
-SPEF_CASES = (CASES / "inv_to_latch.spef", CASES / "bare_driver.spef", CASES / "via_pair.spef")
+SPEF_CASES = (CASES / "bare_driver.spef", CASES / "via_pair.spef")
 
 # playback behind the linear bench's driver
 DRIVER_RESISTANCE = linear.DRIVER_RESISTANCE
@@ -30,12 +31,6 @@ FIGURES = ("krylov", "moments", "rejected", "delay", "playback")
 
 
 @dataclass
-class Sample:
-    net: object
-    about: str
-
-
-@dataclass
 class Outcome:
     name: str
     report: object = None
@@ -44,18 +39,13 @@ class Outcome:
 
 
 def sample_nets():
-    """The fixed sample of the reduction bench."""
+    """The nets of the linear bench, and more wires, trees and SPEF cases."""
     metal1 = layers.layer_rc("Metal1", "lef")
-    top_metal1 = layers.layer_rc("TopMetal1", "lef")
     metal2 = layers.layer_rc("Metal2", "lef")
-    metal2_setrc = layers.layer_rc("Metal2", "setrc")
     metal3 = layers.layer_rc("Metal3", "lef")
-    samples = [
-        Sample(wire.wire(metal1, 3000, name="metal1_3000"), "Metal1 3000 um, tech LEF"),
-        Sample(wire.wire(top_metal1, 1000, name="topmetal1_1000"), "TopMetal1 1000 um, tech LEF"),
+    samples = linear.sample_nets()
+    samples += [
         Sample(wire.wire(metal2, 1000, name="metal2_1000"), "Metal2 1000 um, tech LEF"),
-        Sample(wire.wire(metal2_setrc, 1000, name="metal2_1000_setrc"), "Metal2 1000 um, setRC.tcl"),
-        Sample(tree.tree(metal2, metal3, 400, 4, seed=1, name="tree4"), "fanout-4 tree in a 400 um box"),
         Sample(tree.tree(metal2, metal3, 400, 4, seed=275, name="tree4_short_leg"),
                "fanout-4 tree in a 400 um box with a leg of 6e-5 um"),
         Sample(tree.tree(metal2, metal3, 2000, 8, seed=2, name="tree8"), "fanout-8 tree in a 2000 um box"),
@@ -68,10 +58,6 @@ def sample_nets():
     samples.append(Sample(wire.wire(metal1, 3000, name="metal1_3000_fine", segments=500),
                           "Metal1 3000 um in 500 segments"))
     return samples
-
-
-def stop_time(net):
-    return linear.stop_time(net)
 
 
 def playback_deck(net, model, stop, output, resistance=DRIVER_RESISTANCE, ramp=RAMP):
@@ -92,7 +78,7 @@ def playback(net, model, folder, deck=None, stop=None):
     The largest difference at equal times comes second, for the log. A deck of
     playback.sp may be given in place of the bench's own.
     """
-    stop = stop_time(net) if stop is None else stop
+    stop = linear.stop_time(net) if stop is None else stop
     output = f"{net.name}.txt"
     ports = len(net.ports)
     deck = playback_deck(net, model, stop, output) if deck is None else deck

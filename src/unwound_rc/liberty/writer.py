@@ -81,10 +81,10 @@ def write_fragment(model, path, time_unit, capacitance_unit):
     for group in model.state_groups:
         lines += ["  " + line for line in group.strip().splitlines()]
     lines.append("}")
-    _write(path, "\n".join(lines) + "\n")
+    write_whole(path, "\n".join(lines) + "\n")
 
 
-def _write(path, text):
+def write_whole(path, text):
     # write under a temporary name so an interrupted run leaves no half file
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -149,4 +149,4 @@ def merge_library(library_name, kit_library, fragments, path):
     for text in texts:
         lines += ["  " + line if line else line for line in text.rstrip().splitlines()]
     lines.append("}")
-    _write(path, "\n".join(lines) + "\n")
+    write_whole(path, "\n".join(lines) + "\n")
