@@ -50,10 +50,10 @@ review, and carry no severity.
        0.9 slew / (ln 4 Ceff), and the stage is counted and listed as
        Rd-limited. Loads past ``max_capacitance`` are extrapolated and flagged,
        never refused.
-     - Unit test that solves the fit with dt > 0 at every table point of
-       every delay arc and corner and at 1000 times the largest load
-       (pending: plan row ``plan:bench:stage``).
-       Fault ``layer_cap_x1000`` must print a period
+     - ``tests/test_driver.py::test_fit_has_a_ramp_at_every_table_point``
+       solves the fit with dt > 0 at every table point of every delay arc of
+       the own Liberty at each corner and at 1000 times the largest slew and
+       load. Fault ``layer_cap_x1000`` must print a period
        (pending: plan row ``plan:bench:ring``).
    * - R3
      - The 13 x 13 grid leaves 4 to 7% interpolation error. Along the 2.5 ns
@@ -92,8 +92,9 @@ review, and carry no severity.
        1000 um. Every stage bench holds a load with Ceff/Ctot below 0.8.
      - Ring benches ``ring<N>_metal1``
        (pending: plan row ``plan:bench:ring``).
-       A test that forcing Ceff to Ctot on the shielded load breaks the 5%
-       bound (pending: plan row ``plan:bench:stage``).
+       ``tests/test_stage_spice.py::test_ceff_forced_to_ctot_misses_the_stage_bound``
+       shows that Ceff forced to Ctot on Metal1 at 3000 um misses the 5%
+       bound (2.1 and 2.7 of it at typ_1p20V_25C).
    * - R6
      - ``[[rebuilt]]`` cannot pass. CI rebuilds two cells, but the committed
        corner library holds seven cells and the wire-load groups, and the
@@ -148,10 +149,10 @@ review, and carry no severity.
      - not rated
      - Per-edge errors are judged by the stage benches, whose loads include
        points where rise and fall differ by more than 10%.
-     - Stage bench ``stage_dlhq_1_delay``
-       (pending: plan row ``plan:bench:stage``).
-       Fault ``dq_rise_fall_swap`` must fail it
-       (pending: plan row ``plan:fault:dq_rise_fall_swap``).
+     - Row ``stage_dlhq_1_delay`` of the ``stage_dlhq_1`` bench. Fault
+       ``dq_rise_fall_swap`` fails it: the patched post script read 4.0 to
+       5.5 of the bound on the waveforms of the ``signoff sim`` runs at the
+       three corners.
 
 Second review of the plan
 -------------------------
@@ -160,8 +161,8 @@ A second review read the plan and the specification again. Nothing was
 simulated for it, so the cases below are argued from the text of the plan. The
 one measured figure they quote, the 85% miss in S3, comes from R8 of the first
 review. Each case held for the plan as written, because the plan had no rule
-against it. Of the parts involved only the MNA step of S1 is built, so each
-row gives the rule now written for it and its pending key.
+against it. Each row gives the rule now written for it, and the pending key of
+the parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -201,9 +202,12 @@ row gives the rule now written for it and its pending key.
      - The stage benches hold a generated tree with at least three real
        receivers at clearly unequal distances, such as 100 um and 2000 um.
        Delay and slew at each named sink are judged by the 5% or 2 ps bound.
-     - Stage bench on the multi-sink tree
-       (pending: plan row ``plan:bench:stage_multisink``).
-     - Held for the plan as written. Not built yet.
+     - The ``tree3`` load of both stage benches (sinks at 150, 850 and
+       2000 um, two cell kinds), judged by the delay rows. Its slews miss
+       the bound and stand in ``signoff/pending``
+       (``plan:stage:sg13g2_inv_1:slew``, ``plan:stage:sg13g2_dlhq_1:slew``).
+     - Held for the plan as written. Built with the stage step, where each
+       sink is timed from its own port of the reduced model.
    * - S3
      - The wire-load median is only a goal. A library whose ``wire_load``
        groups lose ``tree_type``, or go stale after the layer mix changes,
@@ -241,10 +245,11 @@ library and the project's nets.
      - high
      - Where both coordinates lie outside the grid, the cross term is dropped
        and each axis is extrapolated with its own edge slope.
-     - Built with the stage step: a test that every delay and slew table at
-       every corner stays positive at 1000 times its largest slew and load,
-       and ``layer_cap_x1000`` printing a ring period
-       (pending: plan rows ``plan:bench:stage`` and ``plan:bench:ring``).
+     - ``tests/test_liberty.py::test_own_tables_stay_positive_far_out``,
+       which fails on the old lookup (-15483 at one table), and the hand
+       values of ``test_lookup_2d_against_hand_values``. ``layer_cap_x1000``
+       printing a ring period waits for the ring bench
+       (pending: plan row ``plan:bench:ring``).
    * - L2
      - The passivity bound scaled by norm(Gr) rejects an exact one-state
        model: a driver pin without capacitance, 165.713 ohm, a via without
@@ -373,6 +378,84 @@ MNA. Sinks carried the own library's sg13g2_dlhq_1 D capacitance.
      - low
      - Such a net takes s0 through the 100 ohm of the order source.
      - ``tests/test_prima.py::test_net_of_one_node_is_exact``.
+
+Review of the stage step
+------------------------
+
+Before the stage benches were committed, one reviewer who had no part in the
+stage step was given the requirements and the plan of the step. The reviewer
+built a prototype of the planned driver on a 60-segment ladder, without the
+reduction, and ran ngspice decks built as the plan describes at all three
+corners. The ratios below are of max(5% of ngspice, 2 ps). The build's own
+figures are in ``doc/stage.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - T1
+     - The planned driver misses the slew bound on Metal1 at 3000 um.
+       sg13g2_inv_1 at typ_1p20V_25C with a 50 ps input and a rising
+       output gives a sink slew of 993 ps in ngspice and 914 ps from the
+       plan (ratio 1.59), and 929 against 825 ps at the driver pin. At
+       fast_1p32V_m40C a falling output with a 0.8 ns input reads 636
+       against 703 ps (2.13), so the error takes both signs. Rd equal to
+       the full slope, Rd from the slew slope and a second Ceff over 20% to
+       80% were tried and none passes both edges. Every delay on this net
+       passes.
+     - high
+     - None within this step. The method stays as the plan gives it. Both
+       slew rows are left out and stand in ``signoff/pending`` with their
+       figures, and the issue of the stage step stays open on them. A
+       driver that follows the transistor past the pin's 50% crossing, such
+       as a current source characterised from the cell, needs a change of
+       the plan.
+     - The ``slew`` figure that both stage benches print at every corner
+       (pending: ``plan:stage:sg13g2_inv_1:slew`` and
+       ``plan:stage:sg13g2_dlhq_1:slew``).
+   * - T2
+     - A real receiver is not its Liberty pin capacitance, so light lumped
+       loads miss. inv_1 into an inv_1 A pin and 0.5 fF at typ with a 0.5 ns
+       input gives 107.0 ps in ngspice against 118.1 ps from the table
+       (ratio 2.07). With net capacitors of 20 fF and more, all 216 lumped
+       cases of the prototype passed.
+     - high
+     - The bench keeps its 5 fF point, because a point that fails is not
+       swapped for one that passes. The inverter's delay row leaves out
+       slow_1p08V_125C, where it reads 1.11, and the row stands in
+       ``signoff/pending`` with its cause. A receiver capacitance to the
+       delay threshold is the planned fix.
+     - Rows ``stage_inv_1_delay`` and ``stage_dlhq_1_delay`` (pending:
+       ``plan:stage:sg13g2_inv_1/slow_1p08V_125C``).
+   * - T3
+     - The playback can count each receiver twice: the stage's model holds
+       the pin capacitances, and the deck puts real receivers behind it. On
+       Metal1 at 3000 um that moves the sink delay by 1.5 to 1.75%.
+     - medium
+     - The playback subcircuit is reduced from the bare net, with no pin
+       capacitance in it.
+     - ``stage_bench.Circuit.modal_subcircuit`` and the ``playback`` rows
+       (at most 6.8e-6 of max(1%, 0.5 ps)).
+   * - T4
+     - The bench period was not given. At slow_1p08V_125C sg13g2_dlhq_1 with
+       a 0.8 ns input on Metal1 at 3000 um reaches 1% of its rail 4.5 ns
+       after the input's 50% crossing.
+     - low
+     - The edges are 7.9 ns apart, and the post script fails when a probed
+       node is not within 1% of its rail before the next edge.
+     - ``tests/test_stage_bench.py::test_edge_short_of_its_rail_fails``.
+   * - T5
+     - The test of Ceff against the charge that ngspice delivers had no
+       bound. The planned Ceff reads 2.5 to 4.2% below ngspice.
+     - low
+     - 5%, each Ceff taken at its own driver pin's 50% crossing.
+     - ``tests/test_stage_spice.py::test_ceff_against_the_charge_that_ngspice_delivers``
+       (127.5 against 133.1 fF and 149.0 against 150.5 fF at typ_1p20V_25C).
 
 Found while the reduction was built
 -----------------------------------

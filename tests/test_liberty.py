@@ -64,18 +64,24 @@ def write_variant(tmp_path, original, replacement):
     # last intervals, fractions 0.5 and 0.2: columns give 4.5 and 10.5
     # 4.5 + 0.2 * (10.5 - 4.5)
     (0.6, 0.08, 5.7),
-    # below both, fractions -0.5 and -0.25: columns give 0.75 and 1.5
-    # 0.75 - 0.25 * (1.5 - 0.75)
-    (0.0, 0.0, 0.5625),
-    # above both, fractions 1.5 and 1.4: columns give 7.5 and 17.5
-    # 7.5 + 1.4 * (17.5 - 7.5)
-    (1.2, 0.26, 21.5),
-    # below in transition, above in load, fractions -0.25 and 1.4: 1.75 and 4.5
-    # 1.75 + 1.4 * (4.5 - 1.75)
-    (0.05, 0.26, 5.6),
-    # above in transition, below in load, fractions 1.5 and -0.25: 3.0 and 7.5
-    # 3.0 - 0.25 * (7.5 - 3.0)
-    (1.2, 0.0, 1.875),
+    # below both: from the corner 1.0, edge slopes 2.5 per ns and 25 per pF, no cross term
+    # 1.0 - 0.1 * 2.5 - 0.01 * 25
+    (0.0, 0.0, 0.5),
+    # above both: from the corner 14.0, edge slopes 7 / 0.6 and 8 / 0.15, no cross term
+    # 14.0 + 0.3 * 7 / 0.6 + 0.06 * 8 / 0.15
+    (1.2, 0.26, 20.7),
+    # below in transition, above in load: from the corner 5.0, edge slopes 2 / 0.2 and 3 / 0.15
+    # 5.0 - 0.05 * 2 / 0.2 + 0.06 * 3 / 0.15
+    (0.05, 0.26, 5.7),
+    # above in transition, below in load: from the corner 2.5, edge slopes 1 / 0.6 and 3.5 / 0.04
+    # 2.5 + 0.3 * 1 / 0.6 - 0.01 * 3.5 / 0.04
+    (1.2, 0.0, 2.125),
+    # above in load alone, bilinear: columns at transition 0.6 give 4.5 and 10.5
+    # 4.5 + 1.4 * (10.5 - 4.5)
+    (0.6, 0.26, 12.9),
+    # below in transition alone, bilinear: rows at load 0.08 give 2.6 and 3.8
+    # 2.6 - 0.5 * (3.8 - 2.6)
+    (0.0, 0.08, 2.0),
 ])
 def test_lookup_2d_against_hand_values(small, transition, load, expected):
     tables = small.cell("nand").arc("Y", "A").tables
@@ -261,3 +267,30 @@ def test_typ_header(typ):
     assert [header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall] == [20] * 2
     assert [header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall] == [80] * 2
     assert header.slew_derate_from_library == 1
+
+
+# far outside the grid
+
+OWN_LIBRARIES = {name: Path(__file__).parents[1] / "lib" / name / f"unwound_sg13g2_{name}.lib"
+                 for name in CORNER_NAMES}
+
+
+@functools.cache
+def own_library(corner_name):
+    return read_library(OWN_LIBRARIES[corner_name])
+
+
+@pytest.mark.parametrize("corner_name", CORNER_NAMES)
+def test_own_tables_stay_positive_far_out(corner_name):
+    library = own_library(corner_name)
+    checked = 0
+    for cell in library.cells.values():
+        for arc in cell.arcs:
+            for name in DELAY_TABLES & set(arc.tables):
+                table = arc.tables[name]
+                far = [1000 * index[-1] for index in table.indices]
+                value = table.at(*far)
+                assert value > 0, f"{cell.name} {arc.related_pin}->{arc.pin} {name}: {value:g} at {far}"
+                checked += 1
+    print(f"{corner_name}: {checked} tables positive at 1000 times their largest indices")
+    assert checked > 0

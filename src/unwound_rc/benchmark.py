@@ -11,8 +11,12 @@ import statistics  # noqa: E402
 import sys  # noqa: E402
 import time  # noqa: E402
 
-from . import layers, linear, mna, prima  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+from . import driver, layers, linear, mna, prima, stage_bench  # noqa: E402
+from . import stage as stage_module  # noqa: E402
 from .nets import read_spef, tree, wire  # noqa: E402
+from .spice import SpiceError, run_deck  # noqa: E402
 
 # fanouts and boxes of the generated trees, wire lengths, and the target
 FANOUTS = (1, 2, 4, 8)
@@ -21,6 +25,11 @@ WIRES_UM = (300, 1000, 3000, 10000)
 SMALL_NODES = 50
 TARGET_MS = 1.0
 REPEATS = 15
+
+# stage benchmark: the inv_1 bench's loads at one slew and corner
+STAGE_CORNER = "typ_1p20V_25C"
+STAGE_SLEW = 230e-12
+STAGE_TARGET = 1000
 
 
 def benchmark_nets():
@@ -77,14 +86,62 @@ def reduction(repeats=REPEATS, log=print):
     return rows
 
 
+def stage(repeats=REPEATS, log=print):
+    """Time each load of the inv_1 stage bench against one ngspice run of the same stage."""
+    bench = stage_bench.BENCHES["stage_inv_1"]
+    liberty = stage_bench.own_liberty(STAGE_CORNER)
+    arc = driver.select_arc(liberty, bench.cell, bench.pin, bench.related_pin)
+    folder = Path("build") / "benchmark" / "stage"
+    log(f"{'load':<16} {'reduce ms':>10} {'check ms':>9} {'ceff ms':>8} {'stage ms':>9} {'ngspice ms':>11} "
+        f"{'ratio':>6}")
+    ratios = []
+    for load in stage_bench.loads(bench):
+        point = stage_bench.Point("p0", load, STAGE_SLEW)
+        edges = [arc.output_rising(rising) for rising in (True, False)]
+
+        # both edges, each with its own net, reduction and checks
+        def reduce_both():
+            systems = [mna.build(stage_module.loaded_net(load.net, liberty, load.receivers, rising))
+                       for rising in edges]
+            return systems, [prima.reduce(system) for system in systems]
+        reduce_ms, (systems, models) = timed(reduce_both, repeats)
+        check_ms, _ = timed(lambda: [prima.check(system, model) for system, model in zip(systems, models)],
+                            repeats)
+        ceff_ms, _ = timed(lambda: [stage_module.time_stage(arc, load.net, load.receivers, rising, STAGE_SLEW,
+                                                            model=model)
+                                    for rising, model in zip((True, False), models)], repeats)
+        stage_ms = reduce_ms + check_ms + ceff_ms
+
+        # the same stage with its transistors in one ngspice run, both edges
+        built = stage_bench.Circuit(bench, liberty.thresholds)
+        built.copy("p0", point)
+        text = stage_bench.render_deck(built, f"stage benchmark: {load.name}", stage_bench.local_header(STAGE_CORNER))
+        start = time.perf_counter()
+        run_deck(text, folder, load.name, [stage_bench.OUTPUT], 1 + len(built.probes))
+        spice_ms = 1e3 * (time.perf_counter() - start)
+        ratios.append(spice_ms / stage_ms)
+        log(f"{load.name:<16} {reduce_ms:>10.2f} {check_ms:>9.2f} {ceff_ms:>8.2f} {stage_ms:>9.2f} {spice_ms:>11.0f} "
+            f"{ratios[-1]:>6.0f}")
+    log("")
+    log(f"two edges a stage at {STAGE_CORNER} and {STAGE_SLEW * 1e12:g} ps; target: {STAGE_TARGET:g} times "
+        f"faster than ngspice")
+    print(f"stage_speedup_median = {statistics.median(ratios):.4g}")
+    print(f"stage_speedup_worst = {min(ratios):.4g}")
+    return ratios
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m unwound_rc.benchmark")
-    parser.add_argument("name", choices=["reduction"])
+    parser.add_argument("name", choices=["reduction", "stage"])
     parser.add_argument("--repeats", type=int, default=REPEATS)
     arguments = parser.parse_args(argv)
     try:
-        reduction(arguments.repeats)
-    except (prima.ReductionError, mna.MNAError, layers.LayerError) as error:
+        if arguments.name == "reduction":
+            reduction(arguments.repeats)
+        else:
+            stage(arguments.repeats)
+    except (prima.ReductionError, mna.MNAError, layers.LayerError, driver.DriverError, stage_module.StageError,
+            SpiceError) as error:
         print(f"benchmark: {error}")
         return 1
     return 0

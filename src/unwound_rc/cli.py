@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, layers, mna, modal, prima
+from . import driver, kit, layers, mna, modal, prima, stage
 from .characterise import DEFAULT_CELLS, characterise_cell, load_kit
 from .characterise.logic import FunctionError
 from .characterise.measure import MeasureError
@@ -13,12 +13,13 @@ from .characterise.plan import PlanError
 from .characterise.simulate import CharacteriseError
 from .liberty import LibertyError
 from .liberty.writer import WriterError, merge_library, write_fragment, write_whole
-from .nets import NetError, SpefError, read_spef
+from .nets import NetError, SpefError, read_spef, tree, wire
 from .spice import SpiceError, SpicePool
 
 # errors that stop a run with their message
 STOPS = (kit.KitError, layers.LayerError, LibertyError, SpiceError, CharacteriseError, PlanError, MeasureError,
-         FunctionError, WriterError, SpefError, NetError, mna.MNAError, modal.ModalError, prima.ReductionError)
+         FunctionError, WriterError, SpefError, NetError, mna.MNAError, modal.ModalError, prima.ReductionError,
+         driver.DriverError, stage.StageError)
 
 
 def library_name(corner_name):
@@ -108,6 +109,88 @@ def command_reduce(arguments):
         print(f"wrote {arguments.spice}")
 
 
+def stage_liberty(choice, corner_name):
+    if choice == "own":
+        path = Path("lib") / corner_name / f"{library_name(corner_name)}.lib"
+        return driver.open_liberty(path, "own")
+    if choice == "kit":
+        return driver.open_liberty(kit.kit_liberty(corner_name), "kit")
+    return driver.open_liberty(choice, "named")
+
+
+def stage_net(arguments, pin):
+    if arguments.spef:
+        spef = read_spef(arguments.spef)
+        if not arguments.net:
+            raise NetError("--spef needs --net")
+        return spef.net(arguments.net)
+    if arguments.wire:
+        layer_name, length = arguments.wire
+        return wire.wire(layers.layer_rc(layer_name, arguments.rc_source), float(length), name="wire",
+                         driver=pin, sink="A1")
+    if arguments.tree:
+        fanout, box, seed = arguments.tree
+        horizontal, vertical = (layers.layer_rc(name, arguments.rc_source) for name in arguments.tree_layers)
+        net = tree.tree(horizontal, vertical, float(box), int(fanout), int(seed), name="tree")
+        net.ports[0] = (pin, net.ports[0][1])
+        return net
+    raise NetError("name a load: --wire, --tree or --spef")
+
+
+def stage_receivers(net, entries):
+    chosen = {}
+    default = None
+    for entry in entries:
+        sink, _, target = entry.rpartition("=")
+        cell, _, pin = target.partition("/")
+        if not cell or not pin:
+            raise stage.StageError(f"receiver {entry!r} is not CELL/PIN or SINK=CELL/PIN")
+        if sink:
+            chosen[sink] = (cell, pin)
+        else:
+            default = (cell, pin)
+    receivers = []
+    for sink, _ in net.sinks:
+        found = chosen.pop(sink, default)
+        if found is None:
+            raise stage.StageError(f"net {net.name}: no receiver for sink {sink}")
+        receivers.append(stage.Receiver(sink, *found))
+    if chosen:
+        raise stage.StageError(f"net {net.name}: no sink {', '.join(chosen)}")
+    return receivers
+
+
+def command_stage(arguments):
+    corner = kit.corner(arguments.corner)
+    liberty = stage_liberty(arguments.liberty, corner.name)
+    arc = driver.select_arc(liberty, arguments.cell, arguments.pin, arguments.related_pin, arguments.timing_type,
+                            arguments.sense, arguments.when)
+    net = stage_net(arguments, arguments.pin)
+    receivers = stage_receivers(net, arguments.receiver or ["sg13g2_dlhq_1/D"])
+    result = stage.time_stage(arc, net, receivers, arguments.edge == "rise", arguments.slew * 1e-12,
+                              arguments.driver)
+    source = result.source
+    print(f"arc        {arc.name} ({arc.timing.timing_type}, {arc.timing.timing_sense}"
+          f"{', when ' + arc.timing.when if arc.timing.when else ''})")
+    print(f"liberty    {liberty.label}")
+    print(f"corner     {corner.name}")
+    print(f"input      {arguments.edge}, slew {arguments.slew:g} ps; output {'rise' if result.output_rising else 'fall'}")
+    print(f"net        {net.name}: {len(net.nodes)} nodes, {net.total_resistance():.1f} ohm, "
+          f"Ctot {result.total_capacitance * 1e15:.2f} fF with pins")
+    print(f"driver     {result.driver_kind}: Ceff {result.ceff * 1e15:.2f} fF after {result.iterations} iterations, "
+          f"Rd {source.resistance:.1f} ohm{' (Rd-limited)' if result.limited else ''}, "
+          f"t0 {source.start * 1e12:.2f} ps, dt {source.duration * 1e12:.2f} ps")
+    if result.beyond_max:
+        print(f"violation  Ctot above max_capacitance {arc.max_capacitance * 1e15:.1f} fF; delays are extrapolated")
+    print(f"pin        {arc.timing.pin}: cell delay {result.cell_delay * 1e12:.2f} ps, slew {result.pin_slew * 1e12:.2f} ps")
+    print()
+    print(f"{'sink':<12} {'receiver':<20} {'delay ps':>10} {'wire ps':>10} {'slew ps':>10}")
+    for sink in result.sinks:
+        print(f"{sink.pin:<12} {sink.receiver.cell + '/' + sink.receiver.pin:<20} {sink.delay * 1e12:>10.2f} "
+              f"{sink.wire_delay * 1e12:>10.2f} {sink.slew * 1e12:>10.2f}")
+    print("delay is from the input's threshold to the sink's; wire is from the driver pin's to the sink's")
+
+
 def command_layers(arguments):
     print(layers.layer_report())
 
@@ -137,6 +220,28 @@ def main(argv=None):
                                 help="pin capacitance in fF to add at every sink")
     reduce_command.add_argument("--spice", help="write the models as ngspice subcircuits to this file")
     reduce_command.set_defaults(run=command_reduce)
+
+    stage_command = commands.add_parser("stage", help="time one arc into a wire, a tree or a SPEF net")
+    stage_command.add_argument("--cell", required=True)
+    stage_command.add_argument("--pin", required=True, help="output pin of the arc")
+    stage_command.add_argument("--related-pin", required=True)
+    stage_command.add_argument("--timing-type", default="combinational")
+    stage_command.add_argument("--sense", default=None, help="timing_sense that the arc must have")
+    stage_command.add_argument("--when", default=None)
+    stage_command.add_argument("--edge", choices=("rise", "fall"), required=True, help="input edge")
+    stage_command.add_argument("--slew", type=float, required=True, help="input slew in ps")
+    stage_command.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    stage_command.add_argument("--liberty", default="own", help="own, kit or a Liberty file")
+    stage_command.add_argument("--driver", choices=stage.DRIVERS, default="thevenin")
+    stage_command.add_argument("--wire", nargs=2, metavar=("LAYER", "UM"))
+    stage_command.add_argument("--tree", nargs=3, metavar=("FANOUT", "BOX_UM", "SEED"))
+    stage_command.add_argument("--tree-layers", nargs=2, default=("Metal2", "Metal3"))
+    stage_command.add_argument("--rc-source", choices=("lef", "setrc"), default="lef")
+    stage_command.add_argument("--spef")
+    stage_command.add_argument("--net")
+    stage_command.add_argument("--receiver", action="append", default=None,
+                               help="CELL/PIN for every sink, or SINK=CELL/PIN; sg13g2_dlhq_1/D by default")
+    stage_command.set_defaults(run=command_stage)
 
     layer_command = commands.add_parser("layers", help="print per-layer R and C from both sources")
     layer_command.set_defaults(run=command_layers)

@@ -57,15 +57,42 @@ class Table:
             raise LibertyError(
                 f"table of ({', '.join(self.variables)}) takes {len(self.variables)} "
                 f"coordinates, not {len(coordinates)}")
-
-        # reduce one axis at a time, which is multilinear interpolation
-        result = self.values
-        for name, index, coordinate in zip(self.variables, self.indices, coordinates):
+        points = []
+        for name, coordinate in zip(self.variables, coordinates):
             point = float(coordinate)
             if not np.isfinite(point):
                 raise LibertyError(f"table looked up at {name} = {coordinate}")
+            points.append(point)
+
+        # With every coordinate but one inside the grid this is multilinear
+        # extrapolation. With two or more outside, the edge cell's cross term is
+        # dropped, because it grows as the product of both distances and turns
+        # slews negative far out (L1 of the design review).
+        clamped = [min(max(point, index[0]), index[-1]) for point, index in zip(points, self.indices)]
+        value = self._inside(clamped)
+        outside = [axis for axis, (point, edge) in enumerate(zip(points, clamped)) if point != edge]
+        if len(outside) < 2:
+            return self._inside(points)
+        for axis in outside:
+            value += (points[axis] - clamped[axis]) * self._edge_slope(axis, clamped)
+        return float(value)
+
+    def _inside(self, points):
+        # reduce one axis at a time, which is multilinear interpolation
+        result = self.values
+        for index, point in zip(self.indices, points):
             result = _along_first_axis(index, result, point)
         return float(result)
+
+    def _edge_slope(self, axis, clamped):
+        """Slope along one axis in the end interval that holds the clamped point."""
+        index = self.indices[axis]
+        if index.size == 1:
+            return 0.0
+        low = 0 if clamped[axis] <= index[0] else index.size - 2
+        below, above = list(clamped), list(clamped)
+        below[axis], above[axis] = index[low], index[low + 1]
+        return (self._inside(above) - self._inside(below)) / (index[low + 1] - index[low])
 
 
 def _along_first_axis(index, values, point):

@@ -1,6 +1,6 @@
 # unwound-rc
 
-unwound-rc is a delay calculator for the RC nets of the sg13g2 latch ring oscillators, and a source of early wire estimates for the blocks that follow. It characterises the ring's cells in ngspice from the IHP sg13g2 kit's own netlists and writes its own Liberty, because the kit's shipped tables disagree with ngspice on those netlists by more than the 5% stage bound. It builds the RC network of each net from per-layer R and C or from SPEF, integrates it with its own transient solver, which is held to ngspice, and reduces it to a small passive model by block Arnoldi with a congruence projection, checked before use and played back in ngspice. The stage delay and the ring benches follow in later releases. The list of what is not built yet is `signoff/pending`.
+unwound-rc is a delay calculator for the RC nets of the sg13g2 latch ring oscillators, and a source of early wire estimates for the blocks that follow. It characterises the ring's cells in ngspice from the IHP sg13g2 kit's own netlists and writes its own Liberty, because the kit's shipped tables disagree with ngspice on those netlists by more than the 5% stage bound. It builds the RC network of each net from per-layer R and C or from SPEF, integrates it with its own transient solver, which is held to ngspice, and reduces it to a small passive model by block Arnoldi with a congruence projection, checked before use and played back in ngspice. It times each stage with a Thevenin driver fitted to the Liberty tables and an effective capacitance found against the reduced load, and holds the result to transistor-level ngspice. The ring benches follow in a later release. The list of what is not built yet is `signoff/pending`.
 
 ## Set-up and use
 
@@ -9,9 +9,9 @@ You need a machine with the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`
 | command | what it does |
 |---|---|
 | `make characterise` | characterises the library's cells at typ_1p20V_25C, writes their fragments and the corner library under `lib/`, and prints a table of the arcs with their grid sizes |
-| `make check` | prints the pending list, runs the tests, characterises the sample cells afresh into `build/lib/` and runs `signoff run signoff/unwound.toml` whole |
+| `make check` | prints the pending list, runs the tests, characterises the sample cells afresh into `build/lib/`, writes the stage bench decks afresh into `build/benches/` and runs `signoff run signoff/unwound.toml` whole |
 
-Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, `.venv/bin/unwound-rc reduce FILE.spef --spice OUT.sp` reduces every net of a SPEF file and writes the checked models as ngspice subcircuits, and `.venv/bin/python -m unwound_rc.linear` and `.venv/bin/python -m unwound_rc.reduction` run the linear and reduction benches on their own. `.venv/bin/python -m unwound_rc.benchmark reduction` prints the time per net of MNA, reduction and checks.
+Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, `.venv/bin/unwound-rc reduce FILE.spef --spice OUT.sp` reduces every net of a SPEF file and writes the checked models as ngspice subcircuits, and `.venv/bin/python -m unwound_rc.linear` and `.venv/bin/python -m unwound_rc.reduction` run the linear and reduction benches on their own. `.venv/bin/python -m unwound_rc.benchmark reduction` prints the time per net of MNA, reduction and checks. `.venv/bin/unwound-rc stage` times one arc into a wire, a tree or a SPEF net, `.venv/bin/python -m unwound_rc.stage_bench run stage_inv_1 --corner typ_1p20V_25C` runs a stage bench with the kit's models outside `signoff`, and `.venv/bin/python -m unwound_rc.benchmark stage` compares the time per stage with ngspice.
 
 `make check` is the test command that CI runs (`.ci/run`). Set `CORNER=` to characterise another corner of the table below (`make characterise CORNER=slow_1p08V_125C`).
 
@@ -43,8 +43,9 @@ The characteriser reads the header, thresholds and arc list from the kit's Liber
 | `plan:bench:NAME`, `plan:fault:NAME` | a bench or planted fault of the plan that is not built yet |
 | `plan:mna:...`, `plan:wireload:...`, `plan:sta:...`, `plan:format:...` | other parts of the plan that are not built yet, or a known limitation with the rule that will lift it |
 | `plan:benchmark:NAME` | a speed target that a benchmark does not meet yet, with the measured figure |
+| `plan:stage:CELL/CORNER`, `plan:stage:CELL:FIGURE` | an arc or corner that a stage bench row leaves out because it misses its bound, with the measured error and its cause |
 
-A row never stands for an accuracy check. CI fails when a key starts with `unwound:arcs`, `unwound:reference`, `unwound:spec:stage_`, `unwound:spec:ring`, `unwound:spec:reduction_delay` or `unwound:spec:reduction_playback`. A cell, arc or corner whose model misses its bound is left out of the library and stands on the list by name, with its measured error. No release is cut while the list holds a row.
+A row never stands for an accuracy check that is run. CI fails when a key starts with `unwound:arcs`, `unwound:reference`, `unwound:spec:stage_`, `unwound:spec:ring`, `unwound:spec:reduction_delay` or `unwound:spec:reduction_playback`. A cell, arc or corner whose model misses its bound is left out of the library or of the bench row and stands on the list by name, with its measured error. No release is cut while the list holds a row.
 
 ## Nets and the linear bench
 
@@ -78,6 +79,20 @@ Before reduction, the smallest resistors of a net are shorted while their sum st
 
 The `reduction` bench of `signoff` reduces a fixed sample of twelve nets (four wires, four trees, the three SPEF cases in `tests/cases/` and a Metal1 wire of 501 nodes), prints the worst of each check and the count of rejected models, and plays each model back in ngspice as a subcircuit of decoupled modes against the full RC net behind a 50 ps ramp and 2 kohm, within 1% of the swing. The method, the figures and the known limits are in `doc/reduction.rst`.
 
+## Stage delay
+
+A stage is one arc of a cell driving one net. The driver follows *Performance computation for precharacterized CMOS gates with RC loads* (Dartu, Menezes and Pileggi): a saturated ramp behind Rd, with Rd ln 2 times the delay table's slope against load and held to 0.9 slew / (ln 4 Ceff) where needed, and the ramp fitted so that it gives the table's delay and slew into Ceff alone. The source drives the reduced model of the net with each receiver's pin capacitance at its sink, and Ceff is iterated by the charge delivered up to the driver pin's 50% crossing until it moves by less than 0.1%. Each sink gets its own delay and slew, and cell and wire delay are reported apart. The own Liberty of the corner is used unless the kit's is named.
+
+The `stage_inv_1` (A to Y) and `stage_dlhq_1` (D to Q, GATE tied high) benches of `signoff` run generated decks in `benches/` at every corner: lumped loads, Metal1 at 3000 um, TopMetal1 at 1000 um and a three-sink tree, each at three input slews, with real cells as receivers. Their post script times every point and prints the worst delay and slew error as a share of max(5%, 2 ps), and the modal form's playback behind the transistor driver against the full net as a share of max(1%, 0.5 ps).
+
+| row | bound | corners |
+|---|---|---|
+| `stage_dlhq_1_delay` | 1 | all three |
+| `stage_inv_1_delay` | 1 | typ_1p20V_25C and fast_1p32V_m40C |
+| `stage_inv_1_playback`, `stage_dlhq_1_playback` | 1 | all three |
+
+The inverter's delay at slow_1p08V_125C and both slew figures miss their bound and stand in `signoff/pending` by name with their errors. The method, the figures and the known limits are in `doc/stage.rst`.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project. The fault must turn a passing check or test into a failing one.
@@ -87,6 +102,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 | `layer_cap_x1000` | Metal1 capacitance from the tech LEF multiplied by 1000 in `layers.py` | `tests/test_layers.py`, whose Metal1 and TopMetal1 values are worked by hand from the LEF numbers |
 | `two_bases` | Cr = WᵀCV in `prima.py`, with W from a second Arnoldi run at 2 s0 | `spec:reduction_rejected` |
 | `order_minus_one` | the chosen basis loses its last column in `prima.py` | `spec:reduction_krylov` |
+| `dq_rise_fall_swap` | the stage lookup of the sg13g2_dlhq_1 D to Q arc reads the other edge's tables in `driver.py` | `spec:stage_dlhq_1_delay` |
 
 The other faults of the plan wait for the parts they test and stand on the pending list.
 
@@ -94,7 +110,8 @@ The other faults of the plan wait for the parts they test and stand on the pendi
 
 | path | content |
 |---|---|
-| `src/unwound_rc/` | the package: `kit.py`, `layers.py`, `liberty/` (reader, lookup, writer), `characterise/`, `nets/` (net, wire and tree generators, SPEF), `mna.py`, `transient.py`, `tube.py`, `linear.py`, `prima.py` (reduction and its checks), `modal.py` (modal response and SPICE form), `reduction.py` (the bench), `benchmark.py`, `spice/` (deck templates and the batch runner) |
+| `src/unwound_rc/` | the package: `kit.py`, `layers.py`, `liberty/` (reader, lookup, writer), `characterise/`, `nets/` (net, wire and tree generators, SPEF), `mna.py`, `transient.py`, `tube.py`, `linear.py`, `prima.py` (reduction and its checks), `modal.py` (modal response and SPICE form), `reduction.py` (the bench), `driver.py` (arc choice and the Thevenin fit), `stage.py` (Ceff and the sinks), `stage_bench.py` (deck generator and post script of the stage benches), `benchmark.py`, `spice/` (deck templates and the batch runner) |
+| `benches/` | the generated stage bench decks, compared with the generator's output by `[[rebuilt]]` |
 | `lib/<corner>/` | the committed own Liberty |
 | `signoff/` | `unwound.toml`, the locked `unwound.limits.toml` and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted faults |
