@@ -53,8 +53,12 @@ review, and carry no severity.
      - ``tests/test_driver.py::test_fit_has_a_ramp_at_every_table_point``
        solves the fit with dt > 0 at every table point of every delay arc of
        the own Liberty at each corner and at 1000 times the largest slew and
-       load. Fault ``layer_cap_x1000`` must print a period
-       (pending: plan row ``plan:bench:ring``).
+       load. Fault ``layer_cap_x1000_ring`` must fail ``ring3_metal1_period``
+       with a printed period. The patched post script printed 6042 ns at
+       typ_1p20V_25C on the waveforms of a ``signoff sim`` run, against
+       8.06 ns from ngspice, and
+       ``tests/test_ring.py::test_capacitance_far_out_still_gives_a_period``
+       times the ring with that capacitance.
    * - R3
      - The 13 x 13 grid leaves 4 to 7% interpolation error. Along the 2.5 ns
        input-slew row of sg13g2_inv_1 the delay is concave in load, and
@@ -90,8 +94,8 @@ review, and carry no severity.
      - The acceptance rings use Metal1 at 3000 um (2.53 kohm and 206 fF,
        Ceff/Ctot 0.59 to 0.76 by a ladder simulation) and TopMetal1 at
        1000 um. Every stage bench holds a load with Ceff/Ctot below 0.8.
-     - Ring benches ``ring<N>_metal1``
-       (pending: plan row ``plan:bench:ring``).
+     - Ring benches ``ring3_metal1``, ``ring5_metal1`` and
+       ``ring9_metal1``.
        ``tests/test_stage_spice.py::test_ceff_forced_to_ctot_misses_the_stage_bound``
        shows that Ceff forced to Ctot on Metal1 at 3000 um misses the 5%
        bound (2.1 and 2.7 of it at typ_1p20V_25C).
@@ -141,8 +145,9 @@ review, and carry no severity.
        ``[[rebuilt]]``. CI never regenerates them before the run.
      - A hand calculation of the Metal1 capacitance per um from the LEF
        numbers in ``tests/test_layers.py``, which the fault
-       ``layer_cap_x1000`` fails. The fault against ``ring3_metal1_period``
-       waits for the ring bench (pending: plan row ``plan:bench:ring``).
+       ``layer_cap_x1000`` fails, and the fault entry
+       ``layer_cap_x1000_ring``, which fails ``ring3_metal1_period`` against
+       the committed deck.
    * - P2
      - Exchanging rise and fall on a latch D to Q arc hardly moves a ring
        period, because every stage passes both edges once per period.
@@ -247,9 +252,8 @@ library and the project's nets.
        and each axis is extrapolated with its own edge slope.
      - ``tests/test_liberty.py::test_own_tables_stay_positive_far_out``,
        which fails on the old lookup (-15483 at one table), and the hand
-       values of ``test_lookup_2d_against_hand_values``. ``layer_cap_x1000``
-       printing a ring period waits for the ring bench
-       (pending: plan row ``plan:bench:ring``).
+       values of ``test_lookup_2d_against_hand_values``. The fault entry
+       ``layer_cap_x1000_ring`` prints a ring period.
    * - L2
      - The passivity bound scaled by norm(Gr) rejects an exact one-state
        model: a driver pin without capacitance, 165.713 ohm, a via without

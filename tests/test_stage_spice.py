@@ -64,6 +64,7 @@ def test_ceff_forced_to_ctot_misses_the_stage_bound(metal1_run, input_rising):
     total = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew).total_capacitance
     forced = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew, ceff=total)
     ratio = stage_bench.error_ratio(forced.sinks[0].delay, spice_delay)
-    print(f"input {'rise' if input_rising else 'fall'}: sink delay with Ceff = Ctot {forced.sinks[0].delay * 1e12:.1f} ps, "
+    edge = "rise" if input_rising else "fall"
+    print(f"input {edge}: sink delay with Ceff = Ctot {forced.sinks[0].delay * 1e12:.1f} ps, "
           f"ngspice {spice_delay * 1e12:.1f} ps, ratio {ratio:.2f} of max(5%, 2 ps)")
     assert ratio > 1

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import driver, kit, layers, mna, modal, prima, stage
+from . import driver, kit, layers, mna, modal, prima, ring, stage
 from .characterise import DEFAULT_CELLS, characterise_cell, load_kit
 from .characterise.logic import FunctionError
 from .characterise.measure import MeasureError
@@ -19,7 +19,7 @@ from .spice import SpiceError, SpicePool
 # errors that stop a run with their message
 STOPS = (kit.KitError, layers.LayerError, LibertyError, SpiceError, CharacteriseError, PlanError, MeasureError,
          FunctionError, WriterError, SpefError, NetError, mna.MNAError, modal.ModalError, prima.ReductionError,
-         driver.DriverError, stage.StageError)
+         driver.DriverError, stage.StageError, ring.RingError)
 
 
 def library_name(corner_name):
@@ -174,7 +174,8 @@ def command_stage(arguments):
           f"{', when ' + arc.timing.when if arc.timing.when else ''})")
     print(f"liberty    {liberty.label}")
     print(f"corner     {corner.name}")
-    print(f"input      {arguments.edge}, slew {arguments.slew:g} ps; output {'rise' if result.output_rising else 'fall'}")
+    output_edge = "rise" if result.output_rising else "fall"
+    print(f"input      {arguments.edge}, slew {arguments.slew:g} ps; output {output_edge}")
     print(f"net        {net.name}: {len(net.nodes)} nodes, {net.total_resistance():.1f} ohm, "
           f"Ctot {result.total_capacitance * 1e15:.2f} fF with pins")
     print(f"driver     {result.driver_kind}: Ceff {result.ceff * 1e15:.2f} fF after {result.iterations} iterations, "
@@ -182,13 +183,28 @@ def command_stage(arguments):
           f"t0 {source.start * 1e12:.2f} ps, dt {source.duration * 1e12:.2f} ps")
     if result.beyond_max:
         print(f"violation  Ctot above max_capacitance {arc.max_capacitance * 1e15:.1f} fF; delays are extrapolated")
-    print(f"pin        {arc.timing.pin}: cell delay {result.cell_delay * 1e12:.2f} ps, slew {result.pin_slew * 1e12:.2f} ps")
+    print(f"pin        {arc.timing.pin}: cell delay {result.cell_delay * 1e12:.2f} ps, "
+          f"slew {result.pin_slew * 1e12:.2f} ps")
     print()
     print(f"{'sink':<12} {'receiver':<20} {'delay ps':>10} {'wire ps':>10} {'slew ps':>10}")
     for sink in result.sinks:
         print(f"{sink.pin:<12} {sink.receiver.cell + '/' + sink.receiver.pin:<20} {sink.delay * 1e12:>10.2f} "
               f"{sink.wire_delay * 1e12:>10.2f} {sink.slew * 1e12:>10.2f}")
     print("delay is from the input's threshold to the sink's; wire is from the driver pin's to the sink's")
+
+
+def command_ring(arguments):
+    corner = kit.corner(arguments.corner)
+    liberty = stage_liberty(arguments.liberty, corner.name)
+    found = ring.predict(arguments.stages, arguments.layer, arguments.length, corner.name, liberty,
+                         arguments.rc_source, log=print)
+    print()
+    print(ring.stage_table(found))
+    print()
+    print(f"{found.name} at {corner.name}: period {found.period * 1e9:.4f} ns, {found.turns} turns, "
+          f"{found.limited} Rd-limited stages, {liberty.label}")
+    for kind, path in ring.write_views(found, arguments.out).items():
+        print(f"wrote {kind} {path}")
 
 
 def command_layers(arguments):
@@ -242,6 +258,16 @@ def main(argv=None):
     stage_command.add_argument("--receiver", action="append", default=None,
                                help="CELL/PIN for every sink, or SINK=CELL/PIN; sg13g2_dlhq_1/D by default")
     stage_command.set_defaults(run=command_stage)
+
+    ring_command = commands.add_parser("ring", help="predict a latch ring's period and write its views")
+    ring_command.add_argument("--stages", type=int, required=True, help="number of sg13g2_dlhq_1 latches")
+    ring_command.add_argument("--layer", required=True)
+    ring_command.add_argument("--length", type=float, required=True, help="wire length in um")
+    ring_command.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    ring_command.add_argument("--liberty", default="own", help="own, kit or a Liberty file")
+    ring_command.add_argument("--rc-source", choices=("lef", "setrc"), default="lef")
+    ring_command.add_argument("--out", required=True, help="folder for the SPEF, SDF and Verilog")
+    ring_command.set_defaults(run=command_ring)
 
     layer_command = commands.add_parser("layers", help="print per-layer R and C from both sources")
     layer_command.set_defaults(run=command_layers)

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import driver, mna, modal, prima
+from .liberty import LibertyError
 from .nets.net import Net
 
 CEFF_SETTLED = 1e-3
@@ -66,7 +67,7 @@ def receiver_capacitance(liberty, receiver, rising):
     """Pin capacitance of a receiver for one edge, in farads."""
     try:
         pin = liberty.library.cell(receiver.cell).pin(receiver.pin)
-    except Exception as error:
+    except LibertyError as error:
         raise StageError(f"receiver {receiver.cell}/{receiver.pin} of sink {receiver.sink}: {error}") from None
     value = pin.rise_capacitance if rising else pin.fall_capacitance
     if value is None:

@@ -515,6 +515,15 @@ def run_local(name, corner_name, folder):
     return post(name, folder, corner_name)
 
 
+def signoff_run():
+    """Corner, run folder and supply of the signoff run that called a post script."""
+    corner_name = os.environ.get("SIGNOFF_CORNER")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not corner_name or not folder:
+        raise BenchError("SIGNOFF_CORNER and SIGNOFF_DIR must be set")
+    return corner_name, folder, os.environ.get("SIGNOFF_VDD")
+
+
 STOPS = (BenchError, SpiceError, LibertyError, NetError, MeasureError, layers.LayerError, kit.KitError,
          mna.MNAError, modal.ModalError, prima.ReductionError, driver.DriverError, stage.StageError)
 
@@ -538,11 +547,8 @@ def main(argv=None):
                 print(f"wrote {path}")
             return 0
         if arguments.command == "post":
-            corner_name = os.environ.get("SIGNOFF_CORNER")
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not corner_name or not folder:
-                raise BenchError("SIGNOFF_CORNER and SIGNOFF_DIR must be set")
-            figures = post(arguments.bench, folder, corner_name, os.environ.get("SIGNOFF_VDD"))
+            corner_name, folder, vdd_text = signoff_run()
+            figures = post(arguments.bench, folder, corner_name, vdd_text)
         else:
             folder = arguments.folder or ROOT / "build" / "stage" / arguments.bench / arguments.corner
             figures = run_local(arguments.bench, arguments.corner, folder)

@@ -1,0 +1,170 @@
+"""Latch rings: prediction, views and the period measurement."""
+
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+
+import numpy as np
+import pytest
+from pytest import approx
+
+from unwound_rc import layers, ring, ring_bench, stage_bench
+from unwound_rc.spice import SpiceError
+
+CORNER = "typ_1p20V_25C"
+NS = 1e-9
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def ring3():
+    return ring.predict(3, "Metal1", 3000.0, CORNER, stage_bench.own_liberty(CORNER))
+
+
+def test_stages_and_nets_close_the_loop():
+    stages = ring.ring_stages(3)
+    assert [stage.name for stage in stages] == ["x1", "x2", "x3", "xinv"]
+    nets = ring.ring_nets(stages, layers.layer_rc("Metal1", "lef"), 3000.0)
+    assert [(net.driver[0], net.sinks[0][0]) for net in nets] == [
+        ("x1:Q", "x2:D"), ("x2:Q", "x3:D"), ("x3:Q", "xinv:A"), ("xinv:Y", "x1:D")]
+    assert all(len(net.resistors) == 60 for net in nets)
+
+
+@pytest.mark.parametrize("count", [0, -1, 2.5, True])
+def test_ring_needs_a_whole_number_of_latches(count):
+    with pytest.raises(ring.RingError, match="whole number"):
+        ring.ring_stages(count)
+
+
+def test_period_summed_by_hand_from_the_stage_table(ring3):
+    table = ring.stage_table(ring3)
+    print(table)
+    rows = [line.split() for line in table.splitlines()[1:]]
+    assert len(rows) == 8
+
+    # cell and wire delay columns, each printed to 0.01 ps
+    summed = sum(float(row[6]) + float(row[7]) for row in rows) * PS
+    assert summed == approx(ring3.period, abs=8 * 0.01 * PS)
+
+    # every stage passes a rising and a falling input once
+    edges = [(row[0], row[3]) for row in rows]
+    assert sorted(edges) == sorted((name, edge) for name in ("x1", "x2", "x3", "xinv") for edge in ("rise", "fall"))
+
+
+def test_slews_are_carried_round_the_loop(ring3):
+    timings = ring3.timings
+    for before, after in zip(timings, timings[1:]):
+        assert after.input_slew == approx(before.output_slew, abs=ring.SLEW_SETTLED)
+        assert after.input_rising is before.result.output_rising
+
+
+def test_slews_that_do_not_settle_stop_the_run(monkeypatch):
+    monkeypatch.setattr(ring, "MOST_TURNS", 1)
+    with pytest.raises(ring.RingError, match="still moved .* after 1 turns"):
+        ring.predict(3, "Metal1", 3000.0, CORNER, stage_bench.own_liberty(CORNER))
+
+
+def test_capacitance_far_out_still_gives_a_period(monkeypatch):
+    # the Metal1 capacitance of the layer_cap_x1000 fault: the period must still be printed
+    original = layers.layer_rc
+
+    def heavy(name, source, *arguments):
+        found = original(name, source, *arguments)
+        return replace(found, capacitance=1000 * found.capacitance) if name == "Metal1" else found
+    monkeypatch.setattr(layers, "layer_rc", heavy)
+    found = ring.predict(3, "Metal1", 3000.0, CORNER, stage_bench.own_liberty(CORNER))
+    print(f"period with Metal1 capacitance times 1000: {found.period / NS:.1f} ns, "
+          f"{found.limited} Rd-limited stages")
+    assert np.isfinite(found.period) and found.period > 100 * NS
+
+
+# views read by OpenSTA
+
+def test_sta_reads_the_ring_views_and_the_sdf_delays(ring3, tmp_path):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH, so the ring views cannot be checked"
+    paths = ring.write_views(ring3, tmp_path)
+    liberty = ring3.liberty.path
+    script = tmp_path / "ring.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {liberty}",
+        f"read_verilog {paths['verilog']}",
+        f"link_design {ring3.name}",
+        f"read_spef {paths['spef']}",
+        f"read_sdf {paths['sdf']}",
+        "report_annotated_delay",
+        "report_parasitic_annotation",
+        "report_edges -from x1/D -to x1/Q -digits 6",
+        "report_edges -from xinv/Y -to x1/D -digits 6",
+        "exit", ""]))
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
+                         capture_output=True, text=True)
+    lines = (run.stdout + run.stderr).splitlines()
+    for line in lines:
+        print(f"  | {line}")
+    assert run.returncode == 0
+    assert not [line for line in lines if "warning" in line.lower() or "error" in line.lower()]
+    text = "\n".join(lines)
+    assert "Found 0 unannotated drivers." in text
+    assert "Found 0 partially unannotated drivers." in text
+
+    # the latch's D to Q rise and the wire into x1, as OpenSTA holds them after read_sdf
+    delays = [float(value) for value in re.findall(r"\^ -> \^ ([0-9.]+):", text)]
+    assert len(delays) == 2
+    latch = next(timing for timing in ring3.timings if timing.stage.name == "x1" and timing.input_rising)
+    wire_into_x1 = next(timing for timing in ring3.timings if timing.stage.name == "xinv" and not timing.input_rising)
+    assert delays[0] * NS == approx(latch.result.cell_delay, abs=1e-6 * NS)
+    assert delays[1] * NS == approx(wire_into_x1.result.sinks[0].wire_delay, abs=1e-6 * NS)
+
+
+# the period of a simulated ring
+
+def test_period_of_a_clean_wave():
+    time = np.linspace(0, 35 * NS, 350001)
+    voltage = 0.6 + 0.6 * np.sin(2 * np.pi * time / (10 * NS))
+    assert ring_bench.measured_period(time, voltage, 1.2) == approx(10 * NS, rel=1e-6)
+
+
+def test_cycles_apart_by_more_than_one_percent_fail():
+    edges = [1.0, 11.0, 21.0, 31.2]
+    time = np.linspace(0, 40 * NS, 400001)
+    voltage = np.zeros_like(time)
+    for start in edges:
+        voltage[(time >= start * NS) & (time < (start + 5) * NS)] = 1.2
+    with pytest.raises(ring_bench.RingBenchError, match="more than 1% apart"):
+        ring_bench.measured_period(time, voltage, 1.2)
+    edges[-1] = 31.09
+    voltage[:] = 0
+    for start in edges:
+        voltage[(time >= start * NS) & (time < (start + 5) * NS)] = 1.2
+    assert ring_bench.measured_period(time, voltage, 1.2) == approx(10.045 * NS, rel=1e-3)
+
+
+def test_too_few_cycles_fail():
+    time = np.linspace(0, 15 * NS, 15001)
+    voltage = 0.6 + 0.6 * np.sin(2 * np.pi * time / (10 * NS))
+    with pytest.raises(ring_bench.RingBenchError, match="too few"):
+        ring_bench.measured_period(time, voltage, 1.2)
+
+
+def test_period_error_sign():
+    assert ring_bench.period_error(11 * NS, 10 * NS) == approx(10.0)
+    assert ring_bench.period_error(9 * NS, 10 * NS) == approx(-10.0)
+
+
+def test_post_without_a_run_fails_after_printing_the_prediction(tmp_path, capsys):
+    with pytest.raises(SpiceError, match="wrote no"):
+        ring_bench.post("ring3_metal1", tmp_path, CORNER, log=lambda line: None)
+    assert "predicted_ns = " in capsys.readouterr().out
+
+
+def test_unknown_ring_bench_is_refused(tmp_path):
+    with pytest.raises(ring_bench.RingBenchError, match="no ring bench"):
+        ring_bench.post("ring4_nokit", tmp_path, CORNER)
+
+
+@pytest.mark.parametrize("name", list(ring_bench.CASES))
+def test_committed_ring_deck_is_the_generators_output(name):
+    committed = (ring_bench.DECK_DIR / f"{name}.sp").read_text()
+    assert ring_bench.deck(ring_bench.CASES[name]) == committed

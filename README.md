@@ -1,6 +1,6 @@
 # unwound-rc
 
-unwound-rc is a delay calculator for the RC nets of the sg13g2 latch ring oscillators, and a source of early wire estimates for the blocks that follow. It characterises the ring's cells in ngspice from the IHP sg13g2 kit's own netlists and writes its own Liberty, because the kit's shipped tables disagree with ngspice on those netlists by more than the 5% stage bound. It builds the RC network of each net from per-layer R and C or from SPEF, integrates it with its own transient solver, which is held to ngspice, and reduces it to a small passive model by block Arnoldi with a congruence projection, checked before use and played back in ngspice. It times each stage with a Thevenin driver fitted to the Liberty tables and an effective capacitance found against the reduced load, and holds the result to transistor-level ngspice. The ring benches follow in a later release. The list of what is not built yet is `signoff/pending`.
+unwound-rc is a delay calculator for the RC nets of the sg13g2 latch ring oscillators, and a source of early wire estimates for the blocks that follow. It characterises the ring's cells in ngspice from the IHP sg13g2 kit's own netlists and writes its own Liberty, because the kit's shipped tables disagree with ngspice on those netlists by more than the 5% stage bound. It builds the RC network of each net from per-layer R and C or from SPEF, integrates it with its own transient solver, which is held to ngspice, and reduces it to a small passive model by block Arnoldi with a congruence projection, checked before use and played back in ngspice. It times each stage with a Thevenin driver fitted to the Liberty tables and an effective capacitance found against the reduced load, and holds the result to transistor-level ngspice. It predicts the period of a ring of latches and one inverter from its stages, writes the ring's SPEF, SDF and Verilog for OpenSTA, and holds the period to the whole ring in ngspice. The list of what is not built yet is `signoff/pending`.
 
 ## Set-up and use
 
@@ -9,9 +9,9 @@ You need a machine with the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`
 | command | what it does |
 |---|---|
 | `make characterise` | characterises the library's cells at typ_1p20V_25C, writes their fragments and the corner library under `lib/`, and prints a table of the arcs with their grid sizes |
-| `make check` | prints the pending list, runs the tests, characterises the sample cells afresh into `build/lib/`, writes the stage bench decks afresh into `build/benches/` and runs `signoff run signoff/unwound.toml` whole |
+| `make check` | prints the pending list, runs the tests, characterises the sample cells afresh into `build/lib/`, writes the stage and ring bench decks afresh into `build/benches/` and runs `signoff run signoff/unwound.toml` whole |
 
-Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, `.venv/bin/unwound-rc reduce FILE.spef --spice OUT.sp` reduces every net of a SPEF file and writes the checked models as ngspice subcircuits, and `.venv/bin/python -m unwound_rc.linear` and `.venv/bin/python -m unwound_rc.reduction` run the linear and reduction benches on their own. `.venv/bin/python -m unwound_rc.benchmark reduction` prints the time per net of MNA, reduction and checks. `.venv/bin/unwound-rc stage` times one arc into a wire, a tree or a SPEF net, `.venv/bin/python -m unwound_rc.stage_bench run stage_inv_1 --corner typ_1p20V_25C` runs a stage bench with the kit's models outside `signoff`, and `.venv/bin/python -m unwound_rc.benchmark stage` compares the time per stage with ngspice.
+Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, `.venv/bin/unwound-rc reduce FILE.spef --spice OUT.sp` reduces every net of a SPEF file and writes the checked models as ngspice subcircuits, and `.venv/bin/python -m unwound_rc.linear` and `.venv/bin/python -m unwound_rc.reduction` run the linear and reduction benches on their own. `.venv/bin/python -m unwound_rc.benchmark reduction` prints the time per net of MNA, reduction and checks. `.venv/bin/unwound-rc stage` times one arc into a wire, a tree or a SPEF net, `.venv/bin/python -m unwound_rc.stage_bench run stage_inv_1 --corner typ_1p20V_25C` runs a stage bench with the kit's models outside `signoff`, and `.venv/bin/python -m unwound_rc.benchmark stage` compares the time per stage with ngspice. `.venv/bin/unwound-rc ring --stages 3 --layer Metal1 --length 3000 --out build/ring3` prints a ring's period and stage table and writes its views, and `.venv/bin/python -m unwound_rc.ring_bench run ring3_metal1 --corner typ_1p20V_25C` runs a ring bench outside `signoff`.
 
 `make check` is the test command that CI runs (`.ci/run`). Set `CORNER=` to characterise another corner of the table below (`make characterise CORNER=slow_1p08V_125C`).
 
@@ -93,6 +93,10 @@ The `stage_inv_1` (A to Y) and `stage_dlhq_1` (D to Q, GATE tied high) benches o
 
 The inverter's delay at slow_1p08V_125C and both slew figures miss their bound and stand in `signoff/pending` by name with their errors. The method, the figures and the known limits are in `doc/stage.rst`.
 
+## Rings
+
+A ring has N sg13g2_dlhq_1 latches with GATE tied high and one sg13g2_inv_1, closed in a loop, with a wire of one layer and length on each of the N + 1 connections. Each connection is timed as a stage on its reduced net, the input slews are carried round the loop until they move by less than 0.1 ps (20 turns at most), and the period is the sum of every stage's rise and fall delays. The `ring<N>_<layer>` benches of `signoff` run the whole ring at transistor level in ngspice from generated decks in `benches/`, for N = 3, 5 and 9 on Metal1 at 3000 um and TopMetal1 at 1000 um, and print the period error in percent at every corner. Each row `ring<N>_<layer>_period` holds it within -10 and 10. CI runs the committed decks and never regenerates them before the run, so a fault in the layer table shows as a prediction error against an unchanged reference. The method and the figures are in `doc/rings.rst`.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project. The fault must turn a passing check or test into a failing one.
@@ -100,6 +104,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 | fault | patch | must fail |
 |---|---|---|
 | `layer_cap_x1000` | Metal1 capacitance from the tech LEF multiplied by 1000 in `layers.py` | `tests/test_layers.py`, whose Metal1 and TopMetal1 values are worked by hand from the LEF numbers |
+| `layer_cap_x1000_ring` | the same patch | `spec:ring3_metal1_period`, whose post script still prints a period |
 | `two_bases` | Cr = WᵀCV in `prima.py`, with W from a second Arnoldi run at 2 s0 | `spec:reduction_rejected` |
 | `order_minus_one` | the chosen basis loses its last column in `prima.py` | `spec:reduction_krylov` |
 | `dq_rise_fall_swap` | the stage lookup of the sg13g2_dlhq_1 D to Q arc reads the other edge's tables in `driver.py` | `spec:stage_dlhq_1_delay` |
@@ -110,8 +115,8 @@ The other faults of the plan wait for the parts they test and stand on the pendi
 
 | path | content |
 |---|---|
-| `src/unwound_rc/` | the package: `kit.py`, `layers.py`, `liberty/` (reader, lookup, writer), `characterise/`, `nets/` (net, wire and tree generators, SPEF), `mna.py`, `transient.py`, `tube.py`, `linear.py`, `prima.py` (reduction and its checks), `modal.py` (modal response and SPICE form), `reduction.py` (the bench), `driver.py` (arc choice and the Thevenin fit), `stage.py` (Ceff and the sinks), `stage_bench.py` (deck generator and post script of the stage benches), `benchmark.py`, `spice/` (deck templates and the batch runner) |
-| `benches/` | the generated stage bench decks, compared with the generator's output by `[[rebuilt]]` |
+| `src/unwound_rc/` | the package: `kit.py`, `layers.py`, `liberty/` (reader, lookup, writer), `characterise/`, `nets/` (net, wire and tree generators, SPEF), `mna.py`, `transient.py`, `tube.py`, `linear.py`, `prima.py` (reduction and its checks), `modal.py` (modal response and SPICE form), `reduction.py` (the bench), `driver.py` (arc choice and the Thevenin fit), `stage.py` (Ceff and the sinks), `stage_bench.py` (deck generator and post script of the stage benches), `ring.py` (ring prediction, SPEF, SDF and Verilog), `ring_bench.py` (deck generator and post script of the ring benches), `benchmark.py`, `spice/` (deck templates and the batch runner) |
+| `benches/` | the generated stage and ring bench decks, compared with the generator's output by `[[rebuilt]]` |
 | `lib/<corner>/` | the committed own Liberty |
 | `signoff/` | `unwound.toml`, the locked `unwound.limits.toml` and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs that the project writes, `tests/faults/` the planted faults |
