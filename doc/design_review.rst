@@ -461,6 +461,51 @@ figures are in ``doc/stage.rst``.
      - ``tests/test_stage_spice.py::test_ceff_against_the_charge_that_ngspice_delivers``
        (127.5 against 133.1 fF and 149.0 against 150.5 fF at typ_1p20V_25C).
 
+Review of the ring step
+-----------------------
+
+After the ring benches were built and before they were landed, one reviewer
+who had no part in them read the requirements, the code, the decks and the
+tests, planted mutations in a scratch copy and ran ngspice again. The ring
+code gave correct results everywhere it was checked, and the rows below are
+about its tests and its command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - V1
+     - The test of the slew loop did not check the wrap from the inverter's
+       falling input back to the first latch's rising input. With that slew
+       held at 100 ps in place of 936.5 ps, ring3 Metal1 read -6.6% against
+       ngspice at typ_1p20V_25C, inside the 10% rows, and only the deck
+       comparison failed, by the rounding of the stop time.
+     - medium
+     - The test checks the list of stage timings as a loop.
+     - ``tests/test_ring.py::test_slews_are_carried_round_the_loop``.
+   * - V2
+     - The OpenSTA test compared only rising delays. The inverter's IOPATH
+       rise and fall swapped in the SDF, or every INTERCONNECT fall copied
+       from its rise, still passed.
+     - medium
+     - The test reads back both edges of the latch's D to Q, of the wire
+       into x1 and of the inverter, and requires the inverter's two edges to
+       differ by more than 10 ps.
+     - ``tests/test_ring.py::test_sta_reads_the_ring_views_and_the_sdf_delays``.
+   * - V3
+     - ``unwound-rc ring`` and ``unwound-rc stage`` with the own Liberty
+       stopped outside the project folder, because the Liberty path was
+       taken from the working folder.
+     - low
+     - The own Liberty is found from the package.
+     - ``tests/test_cli_stage.py::test_stage_command_runs_outside_the_project``
+       and ``test_ring_command_writes_three_views``.
+
 Found while the reduction was built
 -----------------------------------
 

@@ -64,25 +64,26 @@ and prints the driver and a table of the sinks:
    .venv/bin/unwound-rc stage --cell sg13g2_inv_1 --pin Y --related-pin A \
        --edge fall --slew 100 --wire Metal1 3000
 
-=====================  =========================================================
-option                 meaning
-=====================  =========================================================
-``--pin``              output pin of the arc
-``--related-pin``      input pin of the arc
-``--timing-type``      ``combinational`` unless given, or ``rising_edge`` and so on
-``--sense``, ``--when`` the arc's ``timing_sense`` and ``when``, where the pins
-                       leave a choice
-``--edge``, ``--slew`` the input edge and its slew in ps
-``--corner``           one of the three corners of the README
-``--liberty``          ``own`` (default), ``kit``, or a Liberty file; the report
-                       names the one used
-``--wire``             layer and length in um, from the tech LEF unless
-                       ``--rc-source setrc``
-``--tree``             fanout, box in um and seed, on ``--tree-layers``
-``--spef``, ``--net``  a net of a SPEF file
-``--receiver``         ``CELL/PIN`` for every sink, or ``SINK=CELL/PIN``;
-                       ``sg13g2_dlhq_1/D`` by default
-=====================  =========================================================
+==========================  ========================================================
+option                      meaning
+==========================  ========================================================
+``--pin``                   output pin of the arc
+``--related-pin``           input pin of the arc
+``--timing-type``           ``combinational`` unless given, or ``rising_edge`` and
+                            so on
+``--sense``, ``--when``     the arc's ``timing_sense`` and ``when``, where the pins
+                            leave a choice
+``--edge``, ``--slew``      the input edge and its slew in ps
+``--corner``                one of the three corners of the README
+``--liberty``               ``own`` (default), ``kit``, or a Liberty file; the
+                            report names the one used
+``--wire``                  layer and length in um, from the tech LEF unless
+                            ``--rc-source setrc``
+``--tree``                  fanout, box in um and seed, on ``--tree-layers``
+``--spef``, ``--net``       a net of a SPEF file
+``--receiver``              ``CELL/PIN`` for every sink, or ``SINK=CELL/PIN`` for
+                            one; ``sg13g2_dlhq_1/D`` for the rest
+==========================  ========================================================
 
 The stage benches
 -----------------
@@ -177,14 +178,15 @@ arrives after the input's 50% crossing. The tables were inverted at the 5 fF
 and 27 fF points of the same runs, to find the load that gives the ngspice delay
 or slew, less the net capacitor:
 
-===============  ============  ==============  =============  ==================
-receiver pin     delay         slew            own Liberty    corners
-===============  ============  ==============  =============  ==================
-sg13g2_dlhq_1 D  1.8 to 2.7 fF 2.0 to 4.9 fF   2.65 to 2.95   all three
-sg13g2_inv_1 A   1.7 to 3.5 fF 3.4 to 5.3 fF   3.56 to 3.95   all three
-===============  ============  ==============  =============  ==================
+===============  ==============  ==============  ===============
+receiver pin     delay           slew            own Liberty
+===============  ==============  ==============  ===============
+sg13g2_dlhq_1 D  1.8 to 2.7 fF   2.0 to 4.9 fF   2.65 to 2.95 fF
+sg13g2_inv_1 A   1.7 to 3.5 fF   3.4 to 5.3 fF   3.56 to 3.95 fF
+===============  ==============  ==============  ===============
 
-This is the inverter's delay miss at slow_1p08V_125C.
+Each range spans the three corners and both edges. The D pin's low charge up to
+the delay threshold is the inverter's delay miss at slow_1p08V_125C.
 
 Speed
 -----

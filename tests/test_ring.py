@@ -54,7 +54,9 @@ def test_period_summed_by_hand_from_the_stage_table(ring3):
 
 def test_slews_are_carried_round_the_loop(ring3):
     timings = ring3.timings
-    for before, after in zip(timings, timings[1:]):
+
+    # the last stage's falling input feeds the first stage's rising input, so the list wraps
+    for before, after in zip(timings, timings[1:] + timings[:1]):
         assert after.input_slew == approx(before.output_slew, abs=ring.SLEW_SETTLED)
         assert after.input_rising is before.result.output_rising
 
@@ -97,6 +99,7 @@ def test_sta_reads_the_ring_views_and_the_sdf_delays(ring3, tmp_path):
         "report_parasitic_annotation",
         "report_edges -from x1/D -to x1/Q -digits 6",
         "report_edges -from xinv/Y -to x1/D -digits 6",
+        "report_edges -from xinv/A -to xinv/Y -digits 6",
         "exit", ""]))
     run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
                          capture_output=True, text=True)
@@ -109,13 +112,31 @@ def test_sta_reads_the_ring_views_and_the_sdf_delays(ring3, tmp_path):
     assert "Found 0 unannotated drivers." in text
     assert "Found 0 partially unannotated drivers." in text
 
-    # the latch's D to Q rise and the wire into x1, as OpenSTA holds them after read_sdf
-    delays = [float(value) for value in re.findall(r"\^ -> \^ ([0-9.]+):", text)]
-    assert len(delays) == 2
-    latch = next(timing for timing in ring3.timings if timing.stage.name == "x1" and timing.input_rising)
-    wire_into_x1 = next(timing for timing in ring3.timings if timing.stage.name == "xinv" and not timing.input_rising)
-    assert delays[0] * NS == approx(latch.result.cell_delay, abs=1e-6 * NS)
-    assert delays[1] * NS == approx(wire_into_x1.result.sinks[0].wire_delay, abs=1e-6 * NS)
+    # the latch, the wire into x1 and the inverter, as OpenSTA holds them after read_sdf
+    found = {}
+    heading = None
+    for line in lines:
+        edge = re.match(r"\s+([v^]) -> ([v^]) ([0-9.]+):", line)
+        if edge:
+            found[(heading, edge.group(1), edge.group(2))] = float(edge.group(3)) * NS
+        elif line.strip():
+            heading = line.split()[0]
+
+    def timing(name, input_rising):
+        return next(entry for entry in ring3.timings
+                    if entry.stage.name == name and entry.input_rising is input_rising)
+    expected = {
+        ("D", "^", "^"): timing("x1", True).result.cell_delay,
+        ("D", "v", "v"): timing("x1", False).result.cell_delay,
+        ("xinv/Y", "^", "^"): timing("xinv", False).result.sinks[0].wire_delay,
+        ("xinv/Y", "v", "v"): timing("xinv", True).result.sinks[0].wire_delay,
+        ("A", "^", "v"): timing("xinv", True).result.cell_delay,
+        ("A", "v", "^"): timing("xinv", False).result.cell_delay,
+    }
+    for key, value in expected.items():
+        print(f"{key}: OpenSTA {found[key] / NS:.6f} ns, stage table {value / NS:.6f} ns")
+        assert found[key] == approx(value, abs=1e-6 * NS)
+    assert abs(expected[("A", "^", "v")] - expected[("A", "v", "^")]) > 10 * PS
 
 
 # the period of a simulated ring

@@ -199,3 +199,16 @@ def test_reduction_failure_names_the_net(monkeypatch):
     monkeypatch.setattr(prima, "reduce_checked", refuse)
     with pytest.raises(prima.ReductionError, match="net metal1"):
         stage.time_stage(inverter(), metal1(), receivers("r1"), True, 100 * PS)
+
+
+def test_ceff_is_left_within_its_tolerance():
+    arc = inverter()
+    net = metal1()
+    result = stage.time_stage(arc, net, receivers("r1"), False, 100 * PS)
+    model, _ = stage.reduced_load(net, arc.liberty, receivers("r1"), result.output_rising)
+    modes = modal.folded_modes(model.name, model.Gr, model.Cr, model.Br, model.D,
+                               modal.Source(result.source.resistance, result.source.duration))
+    middle = float(modal.crossings(modes, [0.5])[0, 0])
+    updated = stage.charge_into_port(modes, result.source.resistance + model.D[0, 0], middle) / 0.5
+    assert result.iterations > 1
+    assert abs(updated - result.ceff) < stage.CEFF_SETTLED * result.ceff

@@ -167,3 +167,17 @@ def test_post_refuses_an_unknown_corner_and_bench(tmp_path):
 def test_post_refuses_a_vdd_that_is_not_the_corners(tmp_path):
     with pytest.raises(stage_bench.BenchError, match="vdd"):
         stage_bench.post("stage_inv_1", tmp_path, "typ_1p20V_25C", "1.08")
+
+
+@pytest.mark.parametrize("share, flagged", [(0.019, True), (0.021, False)])
+def test_slew_near_an_index_is_flagged_within_two_percent(monkeypatch, share, flagged):
+    bench = stage_bench.BENCHES["stage_inv_1"]
+    liberty = stage_bench.own_liberty("typ_1p20V_25C")
+    arc = driver.select_arc(liberty, bench.cell, bench.pin, bench.related_pin)
+    table = arc.timing.tables["cell_rise"]
+    entry = table.indices[table.variables.index("input_net_transition")][4]
+    monkeypatch.setattr(stage_bench, "SLEWS", (entry * (1 + share) * 1e-9,))
+    monkeypatch.setattr(stage_bench, "LUMPED", ())
+    close = stage_bench.off_index(bench, liberty)
+    print(f"index {entry:g} ns, slew {entry * (1 + share):g} ns: {close}")
+    assert bool(close) is flagged

@@ -22,6 +22,12 @@ STOPS = (kit.KitError, layers.LayerError, LibertyError, SpiceError, Characterise
          driver.DriverError, stage.StageError, ring.RingError)
 
 
+DEFAULT_RECEIVER = ("sg13g2_dlhq_1", "D")
+
+# the committed own Liberty, found from the package so that any working folder serves
+OWN_LIBRARIES = Path(__file__).resolve().parents[2] / "lib"
+
+
 def library_name(corner_name):
     return f"unwound_sg13g2_{corner_name}"
 
@@ -111,8 +117,7 @@ def command_reduce(arguments):
 
 def stage_liberty(choice, corner_name):
     if choice == "own":
-        path = Path("lib") / corner_name / f"{library_name(corner_name)}.lib"
-        return driver.open_liberty(path, "own")
+        return driver.open_liberty(OWN_LIBRARIES / corner_name / f"{library_name(corner_name)}.lib", "own")
     if choice == "kit":
         return driver.open_liberty(kit.kit_liberty(corner_name), "kit")
     return driver.open_liberty(choice, "named")
@@ -139,7 +144,7 @@ def stage_net(arguments, pin):
 
 def stage_receivers(net, entries):
     chosen = {}
-    default = None
+    default = DEFAULT_RECEIVER
     for entry in entries:
         sink, _, target = entry.rpartition("=")
         cell, _, pin = target.partition("/")
@@ -151,10 +156,7 @@ def stage_receivers(net, entries):
             default = (cell, pin)
     receivers = []
     for sink, _ in net.sinks:
-        found = chosen.pop(sink, default)
-        if found is None:
-            raise stage.StageError(f"net {net.name}: no receiver for sink {sink}")
-        receivers.append(stage.Receiver(sink, *found))
+        receivers.append(stage.Receiver(sink, *chosen.pop(sink, default)))
     if chosen:
         raise stage.StageError(f"net {net.name}: no sink {', '.join(chosen)}")
     return receivers
@@ -166,7 +168,7 @@ def command_stage(arguments):
     arc = driver.select_arc(liberty, arguments.cell, arguments.pin, arguments.related_pin, arguments.timing_type,
                             arguments.sense, arguments.when)
     net = stage_net(arguments, arguments.pin)
-    receivers = stage_receivers(net, arguments.receiver or ["sg13g2_dlhq_1/D"])
+    receivers = stage_receivers(net, arguments.receiver or [])
     result = stage.time_stage(arc, net, receivers, arguments.edge == "rise", arguments.slew * 1e-12,
                               arguments.driver)
     source = result.source
