@@ -69,7 +69,9 @@ reference.
 
 Each deck starts with every driver pin at 0 V, which puts the inverter
 against its input, and runs for 3.5 periods of the slow corner's prediction,
-rounded up to a whole ns. The ``post`` script measures the period as the mean
+rounded up to a whole ns, with reltol 1e-3. The same decks at reltol 1e-4 gave
+periods within 0.015% of these on all 18 runs, at 1.8 times the run time. The
+``post`` script measures the period as the mean
 of the last two cycles of the inverter's output at 50% of the supply, and
 fails when those two cycles differ by more than 1% or fewer than two were
 simulated. It prints the predicted period before it reads the run, so that a
@@ -89,22 +91,22 @@ bench             corner            predicted  simulated  error %
 ================  ================  =========  =========  =======
 ring3_metal1      typ_1p20V_25C         7.660      8.059    -4.95
 ring3_metal1      slow_1p08V_125C      11.834     12.334    -4.06
-ring3_metal1      fast_1p32V_m40C       5.345      5.649    -5.40
-ring5_metal1      typ_1p20V_25C        11.390     11.870    -4.04
-ring5_metal1      slow_1p08V_125C      17.643     18.188    -3.00
+ring3_metal1      fast_1p32V_m40C       5.345      5.650    -5.40
+ring5_metal1      typ_1p20V_25C        11.390     11.870    -4.05
+ring5_metal1      slow_1p08V_125C      17.643     18.189    -3.00
 ring5_metal1      fast_1p32V_m40C       7.919      8.325    -4.87
 ring9_metal1      typ_1p20V_25C        18.850     19.479    -3.23
 ring9_metal1      slow_1p08V_125C      29.261     29.891    -2.11
-ring9_metal1      fast_1p32V_m40C      13.069     13.653    -4.28
-ring3_topmetal1   typ_1p20V_25C         4.176      4.255    -1.86
+ring9_metal1      fast_1p32V_m40C      13.069     13.654    -4.29
+ring3_topmetal1   typ_1p20V_25C         4.176      4.255    -1.87
 ring3_topmetal1   slow_1p08V_125C       6.798      6.946    -2.14
-ring3_topmetal1   fast_1p32V_m40C       2.665      2.717    -1.91
-ring5_topmetal1   typ_1p20V_25C         6.325      6.391    -1.03
+ring3_topmetal1   fast_1p32V_m40C       2.665      2.717    -1.92
+ring5_topmetal1   typ_1p20V_25C         6.325      6.391    -1.04
 ring5_topmetal1   slow_1p08V_125C      10.297     10.435    -1.32
-ring5_topmetal1   fast_1p32V_m40C       4.035      4.080    -1.10
+ring5_topmetal1   fast_1p32V_m40C       4.035      4.080    -1.11
 ring9_topmetal1   typ_1p20V_25C        10.622     10.664    -0.39
 ring9_topmetal1   slow_1p08V_125C      17.296     17.417    -0.69
-ring9_topmetal1   fast_1p32V_m40C       6.776      6.807    -0.46
+ring9_topmetal1   fast_1p32V_m40C       6.776      6.808    -0.47
 ================  ================  =========  =========  =======
 
 The prediction is low on every ring, by 0.4% to 5.4%. On Metal1 the stage

@@ -24,7 +24,7 @@ GENERATOR = "python -m unwound_rc.ring_bench decks"
 PERIODS = 3.5
 SLOWEST_CORNER = "slow_1p08V_125C"
 TMAX = 20e-12
-RELTOL = "1e-4"
+RELTOL = "1e-3"
 SUPPLIES = {"VDD": "vdd", "VSS": "vss", "GATE": "vdd"}
 # the last two cycles must agree to this share, or the ring has not settled
 STEADY = 0.01
