@@ -13,7 +13,6 @@ from unwound_rc.characterise.measure import Thresholds
 from unwound_rc.liberty import Table
 from unwound_rc.liberty.reader import Cell, Header, Library, Pin, TimingArc
 
-ROOT = Path(__file__).parents[1]
 CORNER_NAMES = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
 PS = 1e-12
 FF = 1e-15
@@ -50,7 +49,7 @@ def synthetic_arc(delay, slew, sense="negative_unate", lib_header=None, max_capa
 
 @functools.cache
 def own(corner_name):
-    return driver.open_liberty(ROOT / "lib" / corner_name / f"unwound_sg13g2_{corner_name}.lib", "own")
+    return driver.own_liberty(corner_name)
 
 
 # single-pole ramp response

@@ -24,9 +24,6 @@ STOPS = (kit.KitError, layers.LayerError, LibertyError, SpiceError, Characterise
 
 DEFAULT_RECEIVER = ("sg13g2_dlhq_1", "D")
 
-# the committed own Liberty, found from the package so that any working folder serves
-OWN_LIBRARIES = Path(__file__).resolve().parents[2] / "lib"
-
 
 def library_name(corner_name):
     return f"unwound_sg13g2_{corner_name}"
@@ -117,7 +114,7 @@ def command_reduce(arguments):
 
 def stage_liberty(choice, corner_name):
     if choice == "own":
-        return driver.open_liberty(OWN_LIBRARIES / corner_name / f"{library_name(corner_name)}.lib", "own")
+        return driver.own_liberty(corner_name)
     if choice == "kit":
         return driver.open_liberty(kit.kit_liberty(corner_name), "kit")
     return driver.open_liberty(choice, "named")

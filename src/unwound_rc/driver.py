@@ -13,6 +13,7 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.special import lambertw
 
+from . import kit, modal
 from .characterise.measure import Thresholds
 from .liberty import LibertyError, read_library
 
@@ -25,6 +26,8 @@ RD_FLOOR = 1.0
 RAMP_RESISTANCE = 1e-3
 SLOPE_STEP = 1e-3
 FIT_TOLERANCE = 1e-9
+
+OWN_LIBRARIES = Path(__file__).resolve().parents[2] / "lib"
 
 TABLE_NAMES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -68,6 +71,16 @@ class LibertyInUse:
 def open_liberty(path, kind):
     library = read_library(path)
     return LibertyInUse(Path(path), kind, library, Thresholds.from_header(library.header))
+
+
+def own_liberty_path(corner_name):
+    """The committed own Liberty of a corner, found from the package so that any working folder serves."""
+    name = kit.corner(corner_name).name
+    return OWN_LIBRARIES / name / f"unwound_sg13g2_{name}.lib"
+
+
+def own_liberty(corner_name):
+    return open_liberty(own_liberty_path(corner_name), "own")
 
 
 @dataclass
@@ -171,13 +184,11 @@ def ramp_response(t, tau, duration):
     t = np.maximum(np.asarray(t, dtype=float), 0.0)
     if tau == 0:
         return np.minimum(t / duration, 1.0) if duration > 0 else (t >= 0) * 1.0
-
-    def integral(x):
-        x = np.maximum(x, 0.0)
-        return x + tau * np.expm1(-x / tau)
+    rate = 1 / tau
     if duration == 0:
-        return -np.expm1(-t / tau)
-    return (integral(t) - integral(t - duration)) / duration
+        return rate * modal.step_response(rate, t)
+    later = np.maximum(t - duration, 0.0)
+    return rate * (modal.ramp_response(rate, t) - modal.ramp_response(rate, later)) / duration
 
 
 @dataclass

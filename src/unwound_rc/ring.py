@@ -94,8 +94,7 @@ def predict(count, layer_name, length_um, corner_name, liberty=None, rc_source="
     """The ring's period: every stage's rise and fall delay, with the input slews iterated round the loop."""
     corner = kit.corner(corner_name)
     if liberty is None:
-        liberty = driver.open_liberty(Path(__file__).resolve().parents[2] / "lib" / corner.name
-                                      / f"unwound_sg13g2_{corner.name}.lib", "own")
+        liberty = driver.own_liberty(corner.name)
     layer = layers.layer_rc(layer_name, rc_source)
     stages = ring_stages(count)
     nets = ring_nets(stages, layer, length_um)

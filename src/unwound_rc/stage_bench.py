@@ -12,6 +12,7 @@ import numpy as np
 from . import driver, kit, layers, mna, modal, prima, stage
 from .characterise.measure import MeasureError, crossing
 from .characterise.simulate import subckt_ports
+from .driver import own_liberty
 from .liberty import LibertyError
 from .nets import NetError
 from .nets.net import Net
@@ -304,11 +305,6 @@ def local_header(corner_name, netlist=None):
     return "\n".join(lines)
 
 
-def own_liberty(corner_name):
-    kit.corner(corner_name)
-    return driver.open_liberty(ROOT / "lib" / corner_name / f"unwound_sg13g2_{corner_name}.lib", "own")
-
-
 def drawn_thresholds():
     return own_liberty(DRAWN_CORNER).thresholds
 
@@ -408,11 +404,10 @@ def spice_timing(time, waves, prefix, net, thresholds, vdd, input_rising, output
     return found
 
 
-def compare(bench, data, liberty, vdd, log=print):
+def compare(bench, built, data, liberty, vdd):
     """Rows of every copy, sink and edge, and the worst playback ratio."""
     arc = driver.select_arc(liberty, bench.cell, bench.pin, bench.related_pin)
     thresholds = liberty.thresholds
-    built = circuit(bench, thresholds)
     time, waves = waveforms(data, built.probes)
     all_points = points(bench)
     models = {}
@@ -496,7 +491,7 @@ def post(name, folder, corner_name, vdd_text=None):
         raise BenchError(f"{liberty.path}: thresholds differ from those the deck was drawn with at {DRAWN_CORNER}")
     built = circuit(bench, liberty.thresholds)
     data = read_wrdata(Path(folder) / OUTPUT, 1 + len(built.probes))
-    rows, playback = compare(bench, data, liberty, corner.vdd)
+    rows, playback = compare(bench, built, data, liberty, corner.vdd)
     return report(bench, rows, playback, corner_name, liberty)
 
 
