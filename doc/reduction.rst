@@ -88,7 +88,9 @@ series resistor, and a behavioural voltage source that sums the mode voltages
 and the off-diagonal entries of D. The scaling by Cs keeps the mode voltages
 of the order of the port voltages, where ngspice's absolute tolerances hold.
 The slowest mode of a floating net has a rate of zero up to round-off and is
-written without a conductance.
+written without a conductance. The numbers are written with no digit below
+the eigensolver's accuracy, so that every machine writes the same text; the
+rule is in the section "Numbers in the decks" of the stage notes, "Stage delay".
 
 Checks
 ------
@@ -178,7 +180,9 @@ window of 0.5 ps, in percent of the 1.2 V swing. A rejected model is counted
 and the bench goes on, so that a rejection shows as a value.
 
 The run below was made with ``python -m unwound_rc.reduction`` on the
-committed sample.
+committed sample, on an AMD EPYC machine with one OpenBLAS thread, after the
+modal subcircuit took its rounding rule. Containment and moment figures of the
+order of 1e-13 and below follow the BLAS kernel.
 
 .. list-table::
    :header-rows: 1
@@ -198,25 +202,25 @@ committed sample.
      - 14
      - 7
      - 4.6e-15
-     - 7.8e-13
+     - 1.4e-13
      - 0.0007
-     - 4.5e-07
+     - 4.4e-07
    * - TopMetal1 1000 um, tech LEF
      - 21
      - 2
      - 6
      - 3
-     - 2.6e-16
-     - 3.3e-14
+     - 3.0e-16
+     - 1.6e-14
      - 0.0000
-     - 1.1e-06
+     - 2.5e-07
    * - Metal2 1000 um, setRC.tcl
      - 21
      - 2
      - 12
      - 6
-     - 5.3e-16
-     - 6.3e-14
+     - 5.7e-16
+     - 5.8e-14
      - 0.0006
      - 4.3e-07
    * - fanout-4 tree, 400 um box
@@ -224,8 +228,8 @@ committed sample.
      - 5
      - 15
      - 3
-     - 4.4e-16
-     - 1.9e-13
+     - 5.6e-16
+     - 9.0e-14
      - 0.0000
      - 0
    * - ``n1`` of ``inv_to_latch.spef`` (exact)
@@ -234,16 +238,16 @@ committed sample.
      - 6
      - 3
      - 2.2e-16
-     - 5.6e-15
+     - 3.3e-15
      - 0.0000
-     - 7.8e-18
+     - 8.3e-08
    * - Metal2 1000 um, tech LEF
      - 21
      - 2
      - 8
      - 4
-     - 1.9e-15
-     - 1.0e-14
+     - 1.8e-15
+     - 3.8e-14
      - 0.0000
      - 0
    * - fanout-4 tree, 400 um box, seed 275 (6e-5 um leg)
@@ -251,8 +255,8 @@ committed sample.
      - 5
      - 13
      - 3
-     - 4.4e-16
-     - 6.6e-14
+     - 3.5e-16
+     - 3.4e-14
      - 0.0001
      - 0
    * - fanout-8 tree, 2000 um box
@@ -260,19 +264,19 @@ committed sample.
      - 9
      - 35
      - 4
-     - 1.5e-13
-     - 7.0e-13
+     - 3.4e-13
+     - 9.8e-14
      - 0.0000
-     - 5.8e-08
+     - 4.9e-08
    * - fanout-8 tree, 10 um box (exact)
      - 17
      - 9
      - 17
      - 3
      - 2.2e-16
-     - 1.4e-13
+     - 2.1e-13
      - 0.0000
-     - 9.2e-16
+     - 8.3e-08
    * - ``bare_driver.spef`` (exact)
      - 2
      - 2
@@ -297,16 +301,16 @@ committed sample.
      - 14
      - 7
      - 1.5e-14
-     - 2.0e-13
+     - 9.7e-14
      - 0.0011
-     - 4.5e-07
+     - 4.8e-07
 
 The bench prints the worst of each column as ``krylov``, ``moments``,
 ``delay`` and ``playback``, and the count of rejected models as ``rejected``.
 ``signoff`` bounds them by 1e-6, 1e-10, 1, 1% and 0. A playback error of 0
 means that the modal waveform came within the tube at every ngspice point.
 The bench log also prints the largest difference at equal times, which was
-7.2e-5% of the swing at most. A test removes D from the subcircuit of a bare
+7.1e-5% of the swing at most. A test removes D from the subcircuit of a bare
 driver with a 100 fF sink, and playback then reads 18% of the swing.
 
 Two planted faults guard the checks. ``two_bases`` projects Cr with a second

@@ -116,6 +116,38 @@ At the lumped loads the arc's rise and fall delays differ by more than 10%. The
 deck also holds the modal subcircuit of each wire and of the tree, reduced from
 the bare net, behind the same transistor driver and real receivers at 230 ps.
 
+Numbers in the decks
+--------------------
+
+A committed deck must be written alike on every machine, because ``[[rebuilt]]``
+compares it with a fresh copy. The values of the flat nets come from the tech
+LEF by scalar arithmetic, which is the same everywhere, and are written to nine
+significant digits. The modal subcircuits come from an eigensolver whose
+round-off follows the BLAS kernel and the order of the net's nodes. Between
+seven OpenBLAS kernels on the bench nets, the mode rates moved by up to 3e-13 of
+themselves, the DC mode's rate by up to 2e-13 of the largest rate, and the port
+weights, which are of order one, by up to 2e-12. The subcircuit is therefore
+written with no digit below that accuracy:
+
+* the capacitance, the mode resistances and the direct term to seven
+  significant digits, and the port weights to six decimals;
+* a rate below 1e-9 of the largest is zero, so the DC mode of a net of grounded
+  capacitors is written without a conductance, whichever side of zero its
+  round-off falls; a rate further below zero stops the run;
+* the sign of each mode is chosen so that its first weight that is written is
+  positive, because an eigenvector's sign is arbitrary;
+* modes whose rates agree within 1e-6 of each other share their mean rate and
+  are rotated to an echelon form with positive leading weights, because any
+  rotation inside such a cluster is an equally good eigenbasis (three equal
+  branches from one driver give such pairs);
+* a mode whose weights all round to zero, and an entry of D below 1e-9 of its
+  largest, are left out.
+
+These digits move the modal response by far less than the playback bound of
+1% or 0.5 ps. A test writes every stage and ring deck again with the nodes of
+each net reversed and shuffled, which changes the round-off as another kernel
+does, and requires the committed text.
+
 The ``post`` script of each bench reads the waveforms, measures ngspice with the
 thresholds of the corner's own Liberty, times every point with the calculator
 and the same Liberty, and prints three figures:

@@ -110,6 +110,29 @@ def test_rd_is_ln2_times_the_delay_slope_by_hand():
     assert not source.limited
 
 
+def test_rd_on_a_table_curved_in_load_is_the_slope_of_its_interval_by_hand():
+    # delay 0.05 + 2 c + 20 c² ns at the loads 0.001, 0.01, 0.1 and 0.3 pF, interpolated linearly
+    # between them: inside 0.01 to 0.1 pF the slope is 2 + 20 (0.01 + 0.1) = 4.2 ns/pF, and inside
+    # 0.1 to 0.3 pF it is 2 + 20 (0.1 + 0.3) = 10 ns/pF
+    arc = synthetic_arc(lambda s, c: 0.05 + 2.0 * c + 20.0 * c * c, lambda s, c: 2.0 + 0.5 * s + 4.0 * c)
+    for ceff, slope in ((50 * FF, 4200.0), (200 * FF, 10000.0)):
+        for output_rising in (True, False):
+            source = driver.thevenin(arc, output_rising, 100 * PS, ceff)
+            print(f"Ceff {ceff / FF:g} fF: Rd {source.resistance:.2f} ohm, slope by hand {slope:g} ohm")
+            assert not source.limited
+            assert source.resistance == approx(math.log(2) * slope, rel=1e-6)
+
+
+def test_fit_without_a_ramp_names_ceff_and_the_step_time():
+    # 1 kohm into 10 fF: the step alone spans ln 4 x 10 ps = 13.86 ps between 20% and 80%
+    levels = driver.Levels(0.2, 0.5, 0.8)
+    with pytest.raises(driver.DriverError) as caught:
+        driver.fit_ramp(levels, 1e3, 10 * FF, 50 * PS, 12 * PS)
+    print(caught.value)
+    assert "no ramp gives 12 ps between the slew levels behind 1000 ohm into 10 fF, whose step alone takes " \
+           "13.86 ps" in str(caught.value)
+
+
 def limit_arc(slew_ns):
     # Rd = ln 2 * 2000 ohm = 1386 ohm; at 50 fF, ln 4 Rd Ceff is 96.1 ps
     return synthetic_arc(lambda s, c: 0.05 + 2.0 * c, lambda s, c: slew_ns + 0.0 * c)

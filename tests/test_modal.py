@@ -2,6 +2,7 @@
 
 import math
 import shutil
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -183,7 +184,7 @@ def test_subcircuit_writes_modes_ports_and_direct_term():
 
     # the single mode is the net's DC mode, so it has no conductance
     assert not any(line.startswith("r_m") for line in lines)
-    assert "r_p0 s0 t0 5.000000000000e+01" in lines
+    assert "r_p0 s0 t0 5.000000e+01" in lines
     assert not any(line.startswith("r_p1") for line in lines)
 
 
@@ -219,3 +220,122 @@ def test_playback_sees_the_direct_term(tmp_path):
     print(f"playback error {good:.2e} % of swing, {bad:.3f} % without D")
     assert good < 1e-2
     assert bad > 5
+
+
+# numbers of the SPICE form
+
+def diagonal_model(rates, weights, D=None, capacitance=100 * FF):
+    """A model whose modes are exactly the given rates and port weights, with Cr the unit matrix."""
+    weights = np.asarray(weights, dtype=float)
+    ports = weights.shape[1]
+    return SimpleNamespace(name="diagonal", Gr=np.diag(np.asarray(rates, dtype=float)), Cr=np.eye(len(rates)),
+                           Br=weights / math.sqrt(capacitance), total_capacitance=capacitance,
+                           D=np.zeros((ports, ports)) if D is None else np.asarray(D, dtype=float))
+
+
+def written(rates, weights, **options):
+    text = modal.subcircuit(diagonal_model(rates, weights, **options), "m", [f"p{port}" for port in
+                                                                             range(len(weights[0]))])
+    print(text)
+    return text
+
+
+@pytest.mark.parametrize("rate", [1e-18, -1e-18, 0.0])
+def test_dc_rate_either_side_of_zero_is_an_open_mode(rate):
+    text = written([rate, 1e10], [[1.0, 1.0], [0.5, -0.5]])
+    assert text == written([0.0, 1e10], [[1.0, 1.0], [0.5, -0.5]])
+    assert "r_m0" not in text and "r_m1 m1 0 1.000000e+03" in text
+
+
+def test_rate_just_past_the_zero_share():
+    kept = written([1.01e-9 * 1e10, 1e10], [[1.0, 1.0], [0.5, -0.5]])
+    assert "r_m0 m0 0 9.900990e+11" in kept
+    assert "r_m0" not in written([0.99e-9 * 1e10, 1e10], [[1.0, 1.0], [0.5, -0.5]])
+    assert "r_m0" not in written([-0.99e-9 * 1e10, 1e10], [[1.0, 1.0], [0.5, -0.5]])
+    with pytest.raises(ModalError, match="below zero"):
+        written([-1.01e-9 * 1e10, 1e10], [[1.0, 1.0], [0.5, -0.5]])
+
+
+def test_rates_against_hand_values():
+    # 100 fF and 1e10 1/s give 1 kohm; 3e10 1/s gives 333.3333 ohm to seven digits
+    text = written([1e10, 3e10], [[1.0, 1.0], [0.5, -0.5]])
+    assert "c_m0 m0 0 1.000000e-13" in text
+    assert "r_m0 m0 0 1.000000e+03" in text and "r_m1 m1 0 3.333333e+02" in text
+    assert written([3e10, 1e10], [[0.5, -0.5], [1.0, 1.0]]) == text
+
+
+def test_weight_just_past_the_last_decimal():
+    text = written([1e10, 2e10], [[1.0, 0.6e-6], [1.0, 0.4e-6]])
+    assert "b_m0 0 m0 i = +1.000000*i(v_p0) +0.000001*i(v_p1)" in text
+    assert "b_m1 0 m1 i = +1.000000*i(v_p0)\n" in text
+    assert "-0.000000" not in text and "+0.000000" not in text
+
+
+def test_mode_sign_follows_its_first_written_weight():
+    # a negated mode is the same mode, and a first weight that rounds to zero does not count
+    plain = written([1e10, 2e10], [[0.3e-6, 0.5, -0.25], [0.7, -0.2, 0.1]])
+    negated = written([1e10, 2e10], [[-0.3e-6, -0.5, 0.25], [-0.7, 0.2, -0.1]])
+    assert plain == negated
+    assert "b_m0 0 m0 i = +0.500000*i(v_p1) -0.250000*i(v_p2)" in plain
+
+
+def test_round_off_in_the_rates_and_weights_writes_the_same_text():
+    rates = np.array([1e-18, 2.345678912e9, 7.1e10, 4.4e11])
+    weights = np.array([[1.0, 1.0, 1.0], [1.2345674, -0.3, 0.71], [0.02, 2.5, -1.1], [3.3, -2.2, 0.4]])
+    text = written(rates, weights)
+    noise = np.random.default_rng(1221)
+    for _ in range(20):
+        assert written(rates * (1 + 1e-12 * noise.standard_normal(4)) + [-2e-18, 0, 0, 0],
+                       weights + 2e-12 * noise.standard_normal(weights.shape)) == text
+
+
+def test_equal_rates_in_any_basis_and_order_write_the_same_text():
+    # two modes of one rate, the first port coupled to neither, as on a star of equal branches
+    weights = np.array([[1.0, 1.0, 1.0], [0.0, 1.2, -1.2], [0.0, 0.7, 0.7]])
+    text = written([0.0, 5e10, 5e10], weights)
+    angle = 0.3
+    rotation = np.array([[math.cos(angle), -math.sin(angle)], [math.sin(angle), math.cos(angle)]])
+    turned = weights.copy()
+    turned[1:] = rotation @ weights[1:]
+    turned[1:, 0] = [3e-14, -2e-14]
+    assert written([0.0, 5e10, 5e10 * (1 + 1e-13)], turned) == text
+    assert written([0.0, 5e10, 5e10], turned[[0, 2, 1]]) == text
+
+    # rates just inside the degenerate share are still one cluster
+    near = written([0.0, 5e10, 5e10 * (1 + 0.9e-6)], turned)
+    assert [line for line in near.splitlines() if line.startswith("b_")] == \
+        [line for line in text.splitlines() if line.startswith("b_")]
+    # both at their mean rate, 5e10 (1 + 0.45e-6) 1/s, which is 199.99991 ohm with 100 fF
+    assert "r_m1 m1 0 1.999999e+02" in near and "r_m2 m2 0 1.999999e+02" in near
+
+    # rates just past it are two modes of their own
+    apart = written([0.0, 5e10, 5e10 * (1 + 2e-6)], weights)
+    assert "b_m1 0 m1 i = +1.200000*i(v_p1) -1.200000*i(v_p2)" in apart
+
+
+def test_mode_without_a_written_weight_is_left_out():
+    text = written([0.0, 1e10, 2e10], [[1.0, 1.0], [0.2e-6, -0.1e-6], [0.5, -0.5]])
+    assert "2 modes, 2 ports" in text
+    assert "m2" not in text
+
+
+def test_direct_term_is_written_to_seven_digits_without_round_off_entries():
+    D = [[50.123456789, 1e-12], [1e-12, 0.0]]
+    text = written([0.0], [[1.0, 1.0]], D=D)
+    assert "r_p0 s0 t0 5.012346e+01" in text
+    assert "i(v_p" not in text.split("b_p0")[1].split("\n")[0]
+    coupled = written([0.0], [[1.0, 1.0]], D=[[50.0, 20.0], [20.0, 30.0]])
+    assert "b_p0 t0 0 v = +1.000000*v(m0) +2.000000e+01*i(v_p1)" in coupled
+
+
+@pytest.mark.parametrize("garble", ["rate", "weight", "direct"])
+def test_values_that_are_not_finite_are_refused(garble):
+    rates, weights, D = [0.0, 1e10], [[1.0, 1.0], [0.5, -0.5]], [[0.0, 0.0], [0.0, 0.0]]
+    if garble == "rate":
+        rates[1] = math.nan
+    elif garble == "weight":
+        weights[1][0] = math.inf
+    else:
+        D[0][1] = D[1][0] = math.nan
+    with pytest.raises(ModalError, match="not finite"):
+        written(rates, weights, D=D)

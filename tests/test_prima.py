@@ -337,6 +337,19 @@ def test_indefinite_cr_and_negative_gr_are_seen():
                                         / system.conductance_scale, rel=1e-3)
 
 
+@pytest.mark.parametrize("with_net", [True, False])
+def test_cr_of_zeros_reads_infinitely_asymmetric_and_is_rejected(with_net):
+    system = metal2_wire()
+    model = prima.reduce(system)
+    model.Cr = np.zeros_like(model.Cr)
+    symmetry, definite, _ = prima.passivity(system if with_net else None, model)
+    print(f"Cr of zeros: asymmetry {symmetry}, eigenvalue ratio {definite}")
+    assert symmetry == math.inf and definite == -math.inf
+    if with_net:
+        failures = prima.check(system, model).failures()
+        assert any(row.startswith("Cr asymmetry inf") for row in failures)
+
+
 # bounds of the report
 
 PASSING = dict(krylov=1e-7, moments=1e-11, symmetry=1e-13, definite=1e-3, conductance=-1e-13, delay=0.5)
@@ -383,6 +396,47 @@ def test_delay_check_names_the_worst_port_in_either_order(monkeypatch, errors):
     port = model.ports[int(np.argmax(errors))]
     assert worst == pytest.approx(0.5, rel=1e-9)
     assert where.startswith(f"at {port}, delay")
+
+
+def test_order_that_never_settles_stops_at_twelve_blocks(monkeypatch):
+    system = metal1_wire()
+    extended = []
+    extend = prima.Arnoldi.extend
+
+    def counted(arnoldi):
+        extended.append(len(arnoldi.blocks))
+        extend(arnoldi)
+
+    monkeypatch.setattr(prima.Arnoldi, "extend", counted)
+    monkeypatch.setattr(prima, "settled", lambda times, previous: False)
+    model = prima.reduce(system)
+    print(f"K = {model.K}, blocks {model.blocks}, {len(extended)} extensions")
+    assert model.K == prima.MOST_BLOCKS == 12
+    assert len(extended) == 12
+    assert model.blocks == [2] * 12 and model.order == 24
+    assert not model.converged and not model.exact
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (0, 2, 1)])
+def test_delay_check_label_on_a_tie_does_not_follow_the_port_order(monkeypatch, order):
+    # sinks r1 and r2 share the worst error, once for the delay behind 100 ohm and once
+    # for the slew behind 2 kohm; the label names the first of each tie, r1 and the delay
+    system = metal2_wire()
+    model = prima.reduce(system)
+    model.ports = [["Y", "r1", "r2"][index] for index in order]
+    delays = np.array([100 * PS, 200 * PS, 200 * PS])
+    slews = np.array([50 * PS, 200 * PS, 200 * PS])
+
+    def pair(mna_system, reduced_model, source):
+        if source is prima.CHECK_SOURCES[0]:
+            return (delays, slews), (delays * (1 + 0.5 * 0.0025 * np.array([0, 1, 1])), slews)
+        return (delays, slews), (delays, slews * (1 + 0.5 * 0.0025 * np.array([0, 1, 1])))
+
+    monkeypatch.setattr(prima, "timing_pair", pair)
+    worst, where = prima.delay_error(system, model)
+    print(f"ports {model.ports}: {worst:.3f} {where}")
+    assert worst == pytest.approx(0.5, rel=1e-9)
+    assert where.startswith("at r1, delay behind 100 ohm")
 
 
 def test_delay_check_sees_too_low_an_order():

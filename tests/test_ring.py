@@ -67,6 +67,19 @@ def test_slews_that_do_not_settle_stop_the_run(monkeypatch):
         ring.predict(3, "Metal1", 3000.0, CORNER, stage_bench.own_liberty(CORNER))
 
 
+def test_turn_limit_stops_with_the_slew_change_of_its_last_turn(monkeypatch):
+    monkeypatch.setattr(ring, "MOST_TURNS", 2)
+    logged = []
+    with pytest.raises(ring.RingError) as caught:
+        ring.predict(3, "Metal1", 3000.0, CORNER, stage_bench.own_liberty(CORNER), log=logged.append)
+    print("\n".join(logged + [str(caught.value)]))
+    assert [line.split(":")[0] for line in logged] == ["turn 1", "turn 2"]
+    last = float(re.search(r"moved by ([0-9.e+-]+) ps", logged[-1]).group(1))
+    stated = float(re.search(r"still moved by ([0-9.e+-]+) ps after 2 turns", str(caught.value)).group(1))
+    assert stated == approx(last, rel=1e-3)
+    assert stated > ring.SLEW_SETTLED / PS
+
+
 def test_capacitance_far_out_still_gives_a_period(monkeypatch):
     # the Metal1 capacitance of the layer_cap_x1000 fault: the period must still be printed
     original = layers.layer_rc

@@ -80,7 +80,23 @@ def test_charge_into_a_capacitor_behind_a_resistor_by_hand():
     modes = modal.folded_modes("one", system.G, system.C, system.B, system.D, source)
     for time in (20 * PS, 50 * PS, 300 * PS):
         voltage = float(modes.ports(np.array([time]))[0, 0])
-        assert stage.charge_into_port(modes, 1e3, time) == approx(100 * FF * voltage, rel=1e-9)
+        assert stage.charge_into_port(modes, time) == approx(100 * FF * voltage, rel=1e-9)
+
+
+def test_charge_through_a_direct_term_by_hand():
+    # the driver pin has no capacitance, so 500 ohm of D lies between it and 100 fF at the sink
+    net = Net("section")
+    net.add_resistor("Y", "n", 500.0)
+    net.add_capacitor("n", 100 * FF)
+    net.add_port("Y", "Y")
+    net.add_port("r1", "n")
+    system = mna.build(net)
+    assert system.D[0, 0] == approx(500.0)
+    modes = modal.folded_modes("section", system.G, system.C, system.B, system.D,
+                               modal.Source(resistance=1e3, duration=50 * PS))
+    for time in (20 * PS, 50 * PS, 300 * PS):
+        voltage = float(modes.ports(np.array([time]))[1, 0])
+        assert stage.charge_into_port(modes, time) == approx(100 * FF * voltage, rel=1e-9)
 
 
 def test_charge_into_a_wire_matches_the_stored_charge():
@@ -96,7 +112,7 @@ def test_charge_into_a_wire_matches_the_stored_charge():
     _, shapes = np.linalg.eigh(np.diag(np.diag(system.C) ** -0.5) @ folded @ np.diag(np.diag(system.C) ** -0.5))
     voltages = np.diag(np.diag(system.C) ** -0.5) @ shapes @ states
     stored = float(np.diag(system.C) @ voltages)
-    assert stage.charge_into_port(modes, 2e3, time) == approx(stored, rel=1e-6)
+    assert stage.charge_into_port(modes, time) == approx(stored, rel=1e-6)
 
 
 def test_ceff_on_metal1_is_well_below_ctot():
@@ -209,6 +225,6 @@ def test_ceff_is_left_within_its_tolerance():
     modes = modal.folded_modes(model.name, model.Gr, model.Cr, model.Br, model.D,
                                modal.Source(result.source.resistance, result.source.duration))
     middle = float(modal.crossings(modes, [0.5])[0, 0])
-    updated = stage.charge_into_port(modes, result.source.resistance + model.D[0, 0], middle) / 0.5
+    updated = stage.charge_into_port(modes, middle) / 0.5
     assert result.iterations > 1
     assert abs(updated - result.ceff) < stage.CEFF_SETTLED * result.ceff

@@ -15,6 +15,17 @@ NEWTON_STEPS = 60
 # largest asymmetry of G and C, as a share of the largest entry
 SYMMETRIC = 1e-12
 
+# numbers of the SPICE form. Between seven OpenBLAS kernels on the stage bench nets,
+# round-off moved the rates by up to 3e-13 of themselves, the DC rate by up to 2e-13
+# of the largest rate and the port weights (of order one) by up to 2e-12, so each is
+# written well above that and far below what the model resolves
+DIGITS = 7
+WEIGHT_DECIMALS = 6
+# a rate or direct term below this share of the largest of its kind is zero
+ZERO_SHARE = 1e-9
+# modes whose rates lie closer than this share are one mode of several columns
+DEGENERATE = 1e-6
+
 
 class ModalError(Exception):
     pass
@@ -255,8 +266,88 @@ def port_modes(name, G, C, B):
     return rates, vectors.T @ np.asarray(B, dtype=float)
 
 
+def significant(value):
+    return f"{value:.{DIGITS - 1}e}"
+
+
+def weight_text(weight):
+    """A port weight in fixed point, or None where it rounds to zero."""
+    text = f"{weight:+.{WEIGHT_DECIMALS}f}"
+    return None if float(text) == 0 else text
+
+
+def echelon(block):
+    """The rows of a block of mode weights turned into echelon form with positive leading weights.
+
+    The rotation is made of Householder reflections, column by column, so that a
+    row's leading weight is its first one that is written and the rows below it
+    are zero there. A column whose remaining part would be written as zero is
+    passed over, because its direction is round-off. For one row this only fixes
+    the sign; for a cluster of equal rates it picks one basis out of every
+    rotation that is equally an eigenbasis.
+    """
+    rows = np.array(block, dtype=float)
+    pivot = 0
+    for column in range(rows.shape[1]):
+        if pivot == rows.shape[0]:
+            break
+        part = rows[pivot:, column]
+        norm = float(np.linalg.norm(part))
+        if weight_text(norm) is None:
+            continue
+        reflector = part.copy()
+        reflector[0] += norm if part[0] >= 0 else -norm
+        rows[pivot:] -= np.outer(reflector, reflector @ rows[pivot:]) * (2 / (reflector @ reflector))
+        if rows[pivot, column] < 0:
+            rows[pivot] = -rows[pivot]
+        rows[pivot + 1:, column] = 0.0
+        pivot += 1
+    return rows
+
+
+def written_modes(name, rates, weights):
+    """The modes as the subcircuit writes them: (rate, weights) pairs in a fixed order and sign.
+
+    A rate within round-off of zero is zero, so the DC mode of a net without a path
+    to ground is left open. Modes whose rates agree to DEGENERATE share their mean
+    rate and are written in echelon form, and a mode whose weights all round to
+    zero is left out. The order is rising rate, and within a cluster that of the
+    echelon's rows.
+    """
+    rates = np.asarray(rates, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if not (np.all(np.isfinite(rates)) and np.all(np.isfinite(weights))):
+        raise ModalError(f"net {name}: a mode rate or weight is not finite")
+    if not rates.size:
+        return []
+    largest = float(np.abs(rates).max())
+    if rates.min() < -ZERO_SHARE * largest:
+        raise ModalError(f"net {name}: a mode has rate {rates.min():.3g} 1/s, below zero by more than "
+                         f"{ZERO_SHARE:g} of the largest, {largest:.3g} 1/s")
+    rates = np.where(np.abs(rates) < ZERO_SHARE * largest, 0.0, rates)
+    order = np.argsort(rates, kind="stable")
+    rates, weights = rates[order], weights[order]
+
+    # split the modes into clusters of equal rates
+    written = []
+    start = 0
+    for end in range(1, len(rates) + 1):
+        if end < len(rates) and rates[end] - rates[end - 1] <= DEGENERATE * rates[end]:
+            continue
+        rate = float(rates[start:end].mean())
+        for row in echelon(weights[start:end]):
+            if any(weight_text(weight) is not None for weight in row):
+                written.append((rate, row))
+        start = end
+    return written
+
+
 def _terms(pairs):
-    return [f"{weight:+.12e}*{operand}" for weight, operand in pairs if weight != 0]
+    found = []
+    for text, operand in pairs:
+        if text is not None:
+            found.append(f"{text}*{operand}")
+    return found
 
 
 def _continued(head, terms, per_line=4):
@@ -268,6 +359,19 @@ def _continued(head, terms, per_line=4):
     return lines
 
 
+def direct_texts(name, D):
+    """The direct term at DIGITS significant digits, with entries within round-off of zero left out."""
+    D = np.asarray(D, dtype=float)
+    if not np.all(np.isfinite(D)):
+        raise ModalError(f"net {name}: the direct term holds a value that is not finite")
+    scale = float(np.abs(D).max(initial=0.0))
+    texts = np.full(D.shape, None, dtype=object)
+    for index, value in np.ndenumerate(D):
+        if value != 0 and abs(value) >= ZERO_SHARE * scale:
+            texts[index] = f"{value:+.{DIGITS - 1}e}"
+    return texts
+
+
 def subcircuit(model, name, pins):
     """The model as an ngspice subcircuit of decoupled modes.
 
@@ -277,6 +381,11 @@ def subcircuit(model, name, pins):
     modes are fed by the port currents and drive the ports through behavioural
     sources. A diagonal direct term is a resistor in series with its port, and
     the rest of D is a current-controlled term of the port source.
+
+    Every number is written with no digit below its accuracy, so that round-off
+    of another BLAS kernel or node order writes the same text: capacitance, rates
+    and D to DIGITS significant digits, and the port weights, which are of order
+    one, to WEIGHT_DECIMALS decimals.
     """
     pins = list(pins)
     if len(pins) != model.Br.shape[1]:
@@ -285,33 +394,32 @@ def subcircuit(model, name, pins):
     capacitance = model.total_capacitance
     if not (math.isfinite(capacitance) and capacitance > 0):
         raise ModalError(f"net {model.name}: total capacitance {capacitance!r} F is not positive")
-    weights = math.sqrt(capacitance) * coupling
+    capacitance_text = significant(capacitance)
+    capacitance = float(capacitance_text)
+    modes = written_modes(model.name, rates, math.sqrt(capacitance) * coupling)
+    direct = direct_texts(model.name, model.D)
 
-    lines = [f"* modal form of net {model.name}: {len(rates)} modes, {len(pins)} ports",
+    lines = [f"* modal form of net {model.name}: {len(modes)} modes, {len(pins)} ports",
              f".subckt {name} {' '.join(pins)}"]
 
     # write the modes
-    for mode, rate in enumerate(rates):
-        lines.append(f"c_m{mode} m{mode} 0 {capacitance:.12e}")
-        # a rate below zero is round-off inside the passivity bound; ngspice would take
-        # a negative conductance as a source, so it is written as an open
+    for mode, (rate, weights) in enumerate(modes):
+        lines.append(f"c_m{mode} m{mode} 0 {capacitance_text}")
         if rate > 0:
-            lines.append(f"r_m{mode} m{mode} 0 {1 / (rate * capacitance):.12e}")
-        feed = _terms((weights[mode, port], f"i(v_p{port})") for port in range(len(pins)))
+            lines.append(f"r_m{mode} m{mode} 0 {significant(1 / (rate * capacitance))}")
+        feed = _terms((weight_text(weights[port]), f"i(v_p{port})") for port in range(len(pins)))
         lines += _continued(f"b_m{mode} 0 m{mode} i =", feed)
 
     # write the ports
     for port, pin in enumerate(pins):
         lines.append(f"v_p{port} {pin} s{port} 0")
-        direct = float(model.D[port, port])
-        if direct > 0:
-            lines.append(f"r_p{port} s{port} t{port} {direct:.12e}")
+        if direct[port, port] is not None and model.D[port, port] > 0:
+            lines.append(f"r_p{port} s{port} t{port} {significant(model.D[port, port])}")
             terminal = f"t{port}"
         else:
             terminal = f"s{port}"
-        drive = _terms((weights[mode, port], f"v(m{mode})") for mode in range(len(rates)))
-        drive += _terms((float(model.D[port, other]), f"i(v_p{other})")
-                        for other in range(len(pins)) if other != port)
+        drive = _terms((weight_text(weights[port]), f"v(m{mode})") for mode, (_, weights) in enumerate(modes))
+        drive += _terms((direct[port, other], f"i(v_p{other})") for other in range(len(pins)) if other != port)
         lines += _continued(f"b_p{port} {terminal} 0 v =", drive)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -410,19 +410,21 @@ def moment_error(mna, model):
 
 
 def passivity(mna, model):
-    """Cr asymmetry, Cr's eigenvalue ratio, and the least eigenvalue of Gr + Grᵀ on the G scale."""
+    """Cr asymmetry, Cr's eigenvalue ratio, and the least eigenvalue of Gr + Grᵀ on the G scale.
+
+    A Cr of zeros has no norm to scale its asymmetry by, and reads as infinitely
+    asymmetric. Without the net, the last figure is NaN.
+    """
     Cr, Gr = model.Cr, model.Gr
     if not Cr.size:
         return math.inf, -math.inf, -math.inf
-    if mna is None:
-        eigenvalues = np.linalg.eigvalsh((Cr + Cr.T) / 2)
-        norm = np.linalg.norm(Cr)
-        definite = eigenvalues.min() / eigenvalues.max() if eigenvalues.max() > 0 else -math.inf
-        return float(np.linalg.norm(Cr - Cr.T) / norm), float(definite), math.nan
     norm = np.linalg.norm(Cr)
     symmetry = np.linalg.norm(Cr - Cr.T) / norm if norm > 0 else math.inf
     eigenvalues = np.linalg.eigvalsh((Cr + Cr.T) / 2)
     definite = eigenvalues.min() / eigenvalues.max() if eigenvalues.max() > 0 else -math.inf
+    if mna is None:
+        return float(symmetry), float(definite), math.nan
+
     # a net without resistors has G = 0 and no scale, and Gr must then be zero too
     least = np.linalg.eigvalsh(Gr + Gr.T).min()
     scale = mna.conductance_scale
@@ -485,7 +487,8 @@ def delay_error(mna, model):
             if not np.all(np.isfinite(ratio)):
                 port = int(np.flatnonzero(~np.isfinite(ratio))[0])
                 return math.inf, f"at {model.ports[port]}, {kind} behind {source.resistance:g} ohm is not finite"
-            port = int(np.argmax(ratio))
+            # a tie goes to the first pin by name, so that the port order does not choose it
+            port = min(np.flatnonzero(ratio == ratio.max()), key=lambda index: str(model.ports[index]))
             if ratio[port] > worst:
                 worst = float(ratio[port])
                 where = (f"at {model.ports[port]}, {kind} behind {source.resistance:g} ohm: "

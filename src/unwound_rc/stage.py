@@ -100,24 +100,18 @@ def reduced_load(net, liberty, receivers, rising):
     return model, loaded.total_capacitance()
 
 
-def charge_into_port(modes, folded_resistance, t):
+def charge_into_port(modes, t):
     """Charge that the folded source has delivered into its port by time t after its start.
 
     Each mode obeys xi' = -rate xi + gain v, so the integral of xi is
-    (gain V - xi) / rate, with V the integral of v. The port current is
-    (v - R gain . xi) / R for the folded resistance R.
+    (gain V - xi) / rate, with V the integral of v, and the port current
+    v / R - gain . xi gives the charge V (1 / R - sum gain² / rate) + sum gain xi / rate.
+    The first term is V times the DC conductance of the folded port, which is zero
+    because a net of grounded capacitors has no resistive path to ground (G 1 = 0
+    gives sum gain² / rate = 1 / R exactly), so it is left out.
     """
-    source = modes.source
-    t = max(float(t), 0.0)
-    if source.duration == 0:
-        integral = source.high * t
-    elif t <= source.duration:
-        integral = source.high * t ** 2 / (2 * source.duration)
-    else:
-        integral = source.high * (t - source.duration / 2)
-    states = modes.states(np.array([t]))[:, 0]
-    gains = modes.gains
-    return integral / folded_resistance - float(np.sum(gains * (gains * integral - states) / modes.rates))
+    states = modes.states(np.array([max(float(t), 0.0)]))[:, 0]
+    return float(np.sum(modes.gains * states / modes.rates))
 
 
 def time_stage(arc, net, receivers, input_rising, input_slew, driver_kind="thevenin", model=None, ceff=None):
@@ -153,7 +147,7 @@ def time_stage(arc, net, receivers, input_rising, input_slew, driver_kind="theve
         if forced:
             iteration = 0
             break
-        charge = charge_into_port(modes, source.resistance + model.D[0, 0], middle)
+        charge = charge_into_port(modes, middle)
         updated = charge / levels.middle
         if not (math.isfinite(updated) and updated > 0):
             raise StageError(f"net {net.name}, {arc.name}: Ceff update gave {updated!r} F")
