@@ -578,3 +578,20 @@ Yosys 0.69 and its ABC.
        (``delay_template_18x20`` and so on), and each table names the
        template of its own size.
      - ``tests/test_yosys_map.py``, and the ``liberty`` check of ``signoff``.
+   * - I3
+     - The committed stage decks held round-off of the modal form. The DC
+       mode of a net of grounded capacitors was written as a resistor of
+       about 1e17 ohm on one BLAS kernel and left open on another, and every
+       value carried 13 digits. A clean clone on an AMD EPYC machine failed
+       the committed-deck tests and 2 of 10 ``[[rebuilt]]`` items.
+     - high
+     - A generated committed file holds no digit below its own accuracy. The
+       modal subcircuit writes rates and D to seven significant digits and
+       the weights of order one to six decimals, takes a rate below 1e-9 of
+       the largest as zero, makes each mode's first written weight positive,
+       and writes modes of equal rate in an echelon form. The decks were
+       written again and were the same under seven OpenBLAS kernels.
+     - ``tests/test_decks.py``, which writes every stage and ring deck with
+       the nodes of each net reversed and shuffled and requires the committed
+       text, and the rounding cases of ``tests/test_modal.py``; ``signoff``
+       rebuilt.
