@@ -111,13 +111,199 @@ The refined tables are written with one ``lu_table_template`` for each table
 size, because ABC refuses a table whose index size differs from its
 template's.
 
+CCS driver tables
+-----------------
+
+The arcs that a stage bench or ring times, sg13g2_inv_1 A to Y and
+sg13g2_dlhq_1 D to Q with GATE held high, also carry the current that the
+output delivers into a pure load capacitor after an ideal input ramp, as
+``output_current_rise`` and ``output_current_fall`` groups. The current-source
+stage driver reads them, and so do OpenSTA's ``prima`` and ``ccs_ceff``.
+
+One deck (``src/unwound_rc/spice/ccs.sp``) holds a copy of the cell for every
+load and output edge of one input slew, each with its own input source and a
+0 V source between the output and its load capacitor, and the other outputs
+loaded with 1 fF as in the delay runs. The step is at most 5 ps and
+``reltol=1e-5``, and every copy runs until its output has settled, which
+takes 2 ns plus 70 kohm times its load. The copies of one slew share their
+reference time, because the input ramp is ideal and starts at the same time in
+every copy.
+
+Each vector is cut from its copy's current as follows:
+
+* it starts at the first sample whose current in the edge's direction exceeds
+  1% of the peak, because OpenSTA's prima never leaves the rail from a current
+  of exactly zero, or later, at the last sample before the peak where the
+  output still stands at or beyond its starting rail. After a fast input the
+  Miller current first pushes a small load past that rail (sg13g2_inv_1 by
+  138 mV into 0.5 fF after 18.6 ps at typ_1p20V_25C, review row K1), and
+  prima takes a vector that starts against its edge for a far faster one;
+* it ends once the output is within 0.01% of the swing of its far rail and the
+  current has fallen below 1% of the peak;
+* its time points are simulation samples. From the first, the peak and the
+  last sample, the segment that loses the most charge is split at its worst
+  sample until the output rebuilt from the kept points crosses 20%, 50% and
+  80% within 0.1% of its time after the reference or 0.1 ps of the simulated
+  output, its 20% to 80% time lies within 0.1% or 0.1 ps of the simulated
+  one, and the kept points hold the samples' charge within 0.2% of the load
+  times the swing. The slew has a bound of its own because the latch's output
+  edge of 20 to 40 ps comes 0.5 ns after its reference, where 0.1% of each
+  crossing's time would allow a slew error of 3%;
+* its charge must equal the load times the swing within 1%, and the check is
+  made on the numbers as written (times to 1e-5 ns, currents to five
+  significant digits in uA).
+
+A vector cannot hold where its output stood at its first point. After a slow
+input the output has already moved before the current reaches 1% of its peak
+(0.45% of the swing for sg13g2_inv_1 at 2.5 ns and 0.5 fF, review row K1). The project therefore rebuilds a vector's output back
+from the far rail, where it ends, so the charge places its start, and the swing
+of the charge check runs from the simulated output at the first point. OpenSTA
+rebuilds from the starting rail and sees such an edge late by that share of
+the swing.
+
+The grid of each arc and corner is chosen by a study,
+``python -m unwound_rc.characterise.ccs_study run``, and written into
+``src/unwound_rc/characterise/ccs_grid.py`` by its ``write`` command. The
+study simulates a dense family of 19 slews from the kit template's first slew
+index, 18.6 ps, to its last, 2.507 ns, by 29 loads from 0.5 to 600 fF, both
+geometric. It rebuilds every dense point from the points that it keeps with
+the lumped form of the current-source driver: at each progress level the
+current is interpolated linearly in time between the two family loads whose
+times at that level bracket the present time, and delays and slews are
+interpolated linearly in slew between the kept slews. It drops load columns,
+the least harmful first, and then slew rows, while no rebuilt delay or slew of
+either edge at a load of 1.5 fF or more misses the simulation by more than
+0.5 of the stage bound, max(5%, 2 ps). The end points of both axes are kept.
+Loads below 1.5 fF are simulated and written but not judged, because every
+stage drives at least one receiver pin, and the smallest pin capacitance of
+the library is 1.63 fF.
+
+The grids in ``ccs_grid.py`` come from study runs on one machine with two
+workers each, while other runs shared its eight cores, so the times are
+rough. The dense family's own error is that of each vector rebuilt at its own
+load and slew; the worst is that of the kept grid over every judged dense
+point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - corner
+     - dense family simulated
+     - dense family's own error
+     - kept grid (slews x loads)
+     - worst of the kept grid
+     - time points in all
+   * - sg13g2_inv_1 A to Y
+     - typ_1p20V_25C
+     - 216 s
+     - 0.050
+     - 12 x 14
+     - 0.494 (falling slew, 125 ps, 22.3 fF)
+     - 12333
+   * - sg13g2_inv_1 A to Y
+     - slow_1p08V_125C
+     - 168 s
+     - 0.048
+     - 16 x 14
+     - 0.478 (falling slew, 843 ps, 61.4 fF)
+     - 15873
+   * - sg13g2_inv_1 A to Y
+     - fast_1p32V_m40C
+     - 144 s
+     - 0.049
+     - 10 x 14
+     - 0.460 (rising slew, 32.1 ps, 10.4 fF)
+     - 11302
+   * - sg13g2_dlhq_1 D to Q
+     - typ_1p20V_25C
+     - 1617 s
+     - 0.049
+     - 5 x 8
+     - 0.438 (falling slew, 1909 ps, 10.4 fF)
+     - 2533
+   * - sg13g2_dlhq_1 D to Q
+     - slow_1p08V_125C
+     - 1586 s
+     - 0.048
+     - 5 x 9
+     - 0.493 (falling delay, 164 ps, 1.77 fF)
+     - 2986
+   * - sg13g2_dlhq_1 D to Q
+     - fast_1p32V_m40C
+     - 1640 s
+     - 0.049
+     - 6 x 7
+     - 0.461 (rising slew, 2507 ps, 4.88 fF)
+     - 2572
+
+The latch's edge comes after its internal stages, so its current changes
+little with the input slew and five or six slews serve. The inverter's
+current follows its input, and its slew axis has to stay dense. An earlier
+trial of the rule at 0.2 of the bound, on a 13 x 21 family of the inverter at
+typ with an earlier start rule, kept 13 x 18 of its points, which would have
+put the library past 1 MB (review row K3 found the same).
+
+Receiver tables
+---------------
+
+Every input pin carries a three-part receiver of each edge in a
+``receiver_capacitance`` group: ``receiver_capacitance1_rise`` (edge progress
+from 0 to 0.5), ``receiver_capacitance2_rise`` (0.5 to 0.8) and
+``receiver_capacitance3_rise`` (0.8 to the end), and the ``_fall`` forms.
+Liberty has no name for the third part, so the library declares it with
+``define_group``. OpenSTA reads the pin-level group without a warning and
+uses none of it, and Yosys reads it too.
+
+The pin is driven by an ideal ramp with every output unloaded, at slews of 10,
+20, 50, 100, 200, 350 and 600 ps and 1, 1.6 and 2.5074 ns, so that the axis
+reaches past 1.4 times the slowest sink slew of any bench or ring (1.45 ns).
+The charge drawn from the ramp's source in each span of progress, over its
+share of the swing, gives each part, and the third part takes everything
+after 0.8, settling included. Each edge keeps the side state whose whole-swing
+charge at 50 ps is the largest, as the pin capacitance does, so 0.5 C1 + 0.3
+C2 + 0.2 C3 at 50 ps must meet ``rise_capacitance`` or ``fall_capacitance``
+within 2%. Those come from a run with 1 fF on the outputs.
+
+Checks of the written tables
+----------------------------
+
+=========================================================  ===================
+check                                                      bound
+=========================================================  ===================
+rebuilt crossings of a vector when it is written            0.1% or 0.1 ps
+charge of a vector when it is written                       1% of load x swing
+committed vector, rebuilt delay and slew, against the       1.5% or 1 ps
+NLDM tables of its arc at its slew and load
+receiver parts weighted by span against the pin             2%
+capacitance at 50 ps
+corner library size                                        below 1 MB
+=========================================================  ===================
+
+The libraries that these runs wrote are 530 KB at typ_1p20V_25C, 617 KB at
+slow_1p08V_125C and 507 KB at fast_1p32V_m40C, against 152 to 164 KB without
+the CCS and receiver tables. The inverter's fragment takes most of it (301 KB
+of the typ fragment and 384 KB at slow, where its grid is 16 x 14). The tests of
+``tests/test_ccs_library.py`` on these libraries gave a worst vector against
+the NLDM tables of 0.57 of max(1.5%, 1 ps) (sg13g2_inv_1 rising delay at
+372 ps and 8.1 fF at typ_1p20V_25C, 135.17 against 134.03 ps), and a worst
+receiver sum of 0.005% off the pin capacitance, which review row K5 explains.
+
+The reader refuses a vector whose ``index_3`` and ``values`` differ in length,
+whose times do not increase, whose ``index_1`` or ``index_2`` holds more than
+one value or whose current carries charge the wrong way, a family that is not a
+full grid of at least 2 x 2 or whose reference times differ within a slew, and
+a receiver table with a value below zero.
+
 Results
 -------
 
 The grids below come from the ``characterise`` runs that wrote the
-committed libraries: one run for each corner of the five first cells, and
-one for each corner and cell of sg13g2_dfrbp_2 and sg13g2_dllrq_1. Every arc ended with all its
-checked midpoints within 1% or 0.5 ps, and none reached the 25-point cap.
+committed libraries: one run for each corner of sg13g2_inv_1 and
+sg13g2_dlhq_1, whose A to Y and D to Q grids start with the CCS grid's 0.5
+and 600 fF added, and one for each corner of the other five cells. Every arc
+ended with all its checked midpoints within 1% or 0.5 ps, and none reached the
+25-point cap.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +315,9 @@ checked midpoints within 1% or 0.5 ps, and none reached the 25-point cap.
      - fast_1p32V_m40C
    * - sg13g2_inv_1
      - A to Y
-     - 18 x 20
-     - 19 x 20
-     - 16 x 20
+     - 18 x 23
+     - 19 x 23
+     - 16 x 24
    * - sg13g2_buf_1
      - A to X
      - 13 x 12
@@ -159,9 +345,9 @@ checked midpoints within 1% or 0.5 ps, and none reached the 25-point cap.
      - 20 x 20
    * - sg13g2_dlhq_1
      - D to Q
-     - 11 x 9
-     - 9 x 10
-     - 11 x 9
+     - 11 x 11
+     - 9 x 12
+     - 11 x 11
    * - sg13g2_dlhq_1
      - GATE to Q (rising_edge)
      - 10 x 10

@@ -506,6 +506,223 @@ about its tests and its command.
      - ``tests/test_cli_stage.py::test_stage_command_runs_outside_the_project``
        and ``test_ring_command_writes_three_views``.
 
+Review of the current-source plan
+---------------------------------
+
+After the stage step was blocked, the plan was changed to time stages with the
+cell's own output current and a three-part receiver, and one reviewer who had
+no part in it read the changed plan. The rows keep the ids that the plan's own
+review gives them. The CCS and receiver tables of C5, C7, C8 and C9 are built;
+the rest wait for the current-source stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - C1
+     - The driver that the third requirement names (a ramp or Thevenin
+       driver with Ceff) was taken off the gate, so CI would pass while it
+       misses the slew bound by 1.16 to 2.38 of it (11.9% at worst).
+     - high
+     - The Thevenin driver stays built and timed at every bench point, and
+       its slew miss stands on the pending list by name, so no release is
+       cut while it stands. Results come from the current source.
+     - ``plan:stage:sg13g2_inv_1:slew`` and ``plan:stage:sg13g2_dlhq_1:slew``
+       in ``signoff/pending``; the bench output of both drivers once the
+       current source is built.
+   * - C2
+     - Rd = ln 2 times the delay slope is 0.42 to 0.69 of a single-pole
+       resistance, so the Rd-limited branch can hardly act.
+     - medium
+     - No change of rule. With the full slope the fit has no solution at
+       most falling-edge points (R2), and the full slope and a slope from
+       the slew table were measured and missed too.
+     - ``tests/test_driver.py::test_fit_has_a_ramp_at_every_table_point``;
+       the Rd-limited count in every bench report.
+   * - C3
+     - Receivers counted twice: a net carrying each receiver's pin
+       capacitance at its sink, and the stage adding the receiver again,
+       put at least 1.75 fF more on the D pin at slow (35% of the 5 fF load).
+     - medium
+     - A net carries wire capacitance alone and the stage adds receivers.
+       Only the linear and reduction benches stamp a pin capacitance into
+       their sample nets.
+     - ``tests/test_stage.py::test_lumped_load_gives_the_table_at_ctot``,
+       which finds the receiver's capacitance once in the total.
+   * - C4
+     - The error shares summed to 0.70 of the bound while the prototype
+       measured 0.84 on the latch slew at typ, and the step rule was to
+       change from fixed to adaptive without a check.
+     - medium
+     - The shares are restated from the measured worst point, its split is
+       to be measured with a denser family and a smaller step, and the step
+       rule is held to a 0.1 ps fixed-step result at that point.
+     - The current-source stage (pending with the stage slew rows).
+   * - C5
+     - CCS on every arc at the prototype's 11 x 16 grid makes a corner
+       library of 1.5 to 2.8 MB, past the 1 MB budget.
+     - medium
+     - CCS tables on the arcs that a stage bench or ring times only; the
+       grid is chosen by a measured rule (section "CCS driver tables" of the
+       characterisation notes).
+     - ``tests/test_ccs_library.py::test_every_library_is_below_one_megabyte``
+       and the library sizes in the characterisation notes.
+   * - C6
+     - The missing-wire-model test forced Ceff to Ctot, which only the
+       Thevenin driver has, and that driver already misses on the same net.
+     - low
+     - Under the current source the net is lumped into its total
+       capacitance at the pin, which must break the bound on Metal1
+       3000 um while the unlumped net passes.
+     - ``tests/test_stage_spice.py`` once the current source is built.
+   * - C7
+     - On a falling sink the 80% slew threshold is passed before the 50%
+       point, so a switch at "the upper slew threshold" never brings in the
+       third part.
+     - low
+     - Switch points and spans are stated in edge progress (0.5, then 0.8,
+       whichever way the edge moves).
+     - ``tests/test_ccs.py::test_receiver_switches_at_half_and_four_fifths_of_the_edge``
+       on a rising and a falling edge; the stage's switch when it is built.
+   * - C8
+     - The 0.5 to 0.8 progress rate on Metal1 3000 um is 1.29 to 1.32 times
+       slower than the 20% to 80% rate, so a 1.45 ns sink slew at slow needs
+       receiver data at about 1.9 ns, past a 1.5 ns axis.
+     - low
+     - The receiver tables reach 1.4 times the largest sink slew of any
+       bench or ring (their axis ends at 2.5074 ns).
+     - ``tests/test_ccs_library.py::test_receiver_axis_reaches_past_the_slowest_sink``.
+   * - C9
+     - Rebuilt crossings against the simulation cannot be checked on a
+       committed vector, which has no simulated output beside it, and the CI
+       estimate left out the CCS rebuild.
+     - low
+     - The crossings are checked when a vector is written, and committed
+       vectors are held to the NLDM tables of the same arc within 1.5% or
+       1 ps. Each closing note gives its measured CI time.
+     - ``ccs.extract`` at every characterisation, and
+       ``tests/test_ccs_library.py::test_committed_vectors_meet_the_nldm_tables_of_their_arc``.
+
+Review of the CCS and receiver tables
+-------------------------------------
+
+Before the CCS and receiver tables were built, one reviewer who had no part in
+them was given the issue's requirements and the plan of the characterisation,
+and worked cases in ngspice at typ_1p20V_25C with the kit's netlists, on at
+most two cores. The reviewer did not run the slow or fast corner, OpenSTA or
+Yosys. The rows below name what was found and what the build did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - K1
+     - A vector that starts at its first sample above 1% of its peak and is
+       rebuilt from the starting rail fails almost everywhere. At 18.6 ps and
+       0.5 fF the Miller current pushes the output of sg13g2_inv_1 138 mV
+       past its rail first, so the vector carries 1.114 C Vdd and crosses 50%
+       1.1 ps early; at 2.5 ns and 0.5 fF 0.45% of the charge flows before the
+       1% sample. 503 of 546 inv_1 vectors and all 50 dlhq_1 vectors tried
+       failed the crossing or charge check.
+     - high
+     - A vector starts at the later of its first sample above 1% of its peak
+       and the last sample before the peak where the output still stands at
+       or beyond its starting rail, so an undershoot is behind it and OpenSTA,
+       which rebuilds from the rail, sees it right. The project rebuilds a
+       vector back from its far rail, where it ends within 0.01% of the swing,
+       so a slow start is placed by the charge too. The charge check's swing
+       runs from the simulated output at the first point.
+     - ``tests/test_ccs.py::test_vector_starts_where_a_miller_undershoot_is_back_at_the_rail``
+       and the characterisation runs of both arcs at three corners, which stop
+       on any vector that fails.
+   * - K2
+     - The 0.1 ps crossing bound lies at the integration noise of the
+       simulation: the trapezoidal charge of ngspice's gear-integrated probe
+       current differs from its own output by about 0.1 ps, and a copy passed
+       in a run of 273 copies and failed in one of 14.
+     - medium
+     - The output rebuilt from every sample must meet the simulated one within
+       0.5% or 0.5 ps, and the kept points must meet the one from every
+       sample within 0.1% or 0.1 ps; the step is at most 5 ps.
+     - ``tests/test_ccs.py::test_output_that_disagrees_with_the_current_is_refused``
+       and the characterisation runs.
+   * - K3
+     - A grid rule at 0.2 of the stage bound keeps 13 x 18 of a 13 x 21
+       family, and a vector of about 40 points is about 1.2 KB of Liberty
+       text, so sg13g2_inv_1 alone comes to 540 KB at one corner and the typ
+       library passes 1 MB with dlhq_1 added.
+     - high
+     - The share is 0.5 of the stage bound, measured on a dense family of 19 x
+       29, and the library sizes are held below 1 MB by a test. The five
+       further arcs of the plan will need a byte budget of their own, which
+       the closing note of this issue names.
+     - ``tests/test_ccs_library.py::test_every_library_is_below_one_megabyte``;
+       the study runs in the characterisation notes.
+   * - K4
+     - The NLDM load axis ends at 300 fF, so the committed vectors at 421 and
+       600 fF (and two at 0.5 fF) miss the NLDM tables by up to 7% in delay,
+       against the extrapolated table.
+     - high
+     - An arc with CCS vectors starts its NLDM grid with the vectors' end
+       loads and slews added, so its tables reach 0.5 and 600 fF.
+     - ``tests/test_ccs_library.py::test_committed_vectors_meet_the_nldm_tables_of_their_arc``.
+   * - K5
+     - 0.5 C1 + 0.3 C2 + 0.2 C3 equals the whole-swing charge over Vdd to
+       4e-16 in 176 cases, because the windows add up and the whole-swing
+       charge does not depend on the slew or on the output load. The 2% check
+       passes whatever the split is, while the split moves (C2 of inv_1 A at
+       50 ps is 4.74 fF with the output open and 4.04 fF at 1 fF).
+     - medium
+     - The check stays as the issue names it and is described as a
+       consistency check of two runs. A check of the split itself, a real pin
+       against the switched model behind the same resistance, belongs to the
+       current-source stage, whose benches time real receivers against
+       ngspice.
+     - The stage benches of the current-source driver (pending with the stage
+       slew rows).
+   * - K6
+     - C3 taken to the end of the run depends on the run's length: nand2_1 A
+       at 10 ps moves by -7.6% between a 2 ns and a 20 ns tail.
+     - medium
+     - C3 ends 2 ns after the ramp, as the whole-swing capacitance does, and
+       the notes say so.
+     - ``CellBench.receivers`` and the receiver section of the
+       characterisation notes.
+   * - K7
+     - One run of the whole family shares one step and one stop time across
+       all copies; dlhq_1 with 273 copies had not finished after 7403 s and
+       held 11.2 GB.
+     - medium
+     - One deck for each slew, spread over the worker pool, with ``.save``
+       of the probes alone and a stop time from the slowest copy of the deck.
+     - The study runs in the characterisation notes.
+   * - K8
+     - CI would pass 60 minutes with the dlhq_1 family of a 13 x 18 grid in
+       one process.
+     - medium
+     - The decks of a family run in parallel, and the measured CI time is
+       given in the closing note.
+     - ``.ci/run`` on a clean clone.
+   * - K9
+     - With about 200 even progress levels a rebuild of inv_1's own vector at
+       2.5 ns and 0.5 fF misses its delay by 5.7 ps, because the current
+       changes fast between 1% and 7% progress.
+     - low
+     - The lumped rebuild steps between levels with each family vector's own
+       mean current over the step, so a family load follows its own vector
+       exactly; its self error over a dense family is 0.05 of the bound.
+     - ``tests/test_ccs.py::test_lumped_rebuild_follows_a_family_load_and_an_rc_driver_between_them``.
+
 Found while the reduction was built
 -----------------------------------
 

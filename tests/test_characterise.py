@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from unwound_rc import kit
-from unwound_rc.characterise import load_kit
+from unwound_rc.characterise import load_kit, reach
 from unwound_rc.characterise.grid import miss_ratio
 from unwound_rc.characterise.measure import Thresholds, crossing
 from unwound_rc.characterise.plan import Event, plan_arc
@@ -213,3 +213,13 @@ def test_largest_capacitance_in_either_order():
 def test_capacitance_needs_both_edges():
     with pytest.raises(CharacteriseError, match="rising and a falling"):
         largest_capacitance([(True, 3e-15)])
+
+
+@pytest.mark.parametrize("other, expected", [
+    ([0.5, 600.0], [0.5, 1.0, 300.0, 600.0]),
+    ([1.0, 300.0], [1.0, 300.0]),
+    ([1.5, 299.9], [1.0, 300.0]),
+    ([0.999, 300.001], [0.999, 1.0, 300.0, 300.001]),
+])
+def test_axis_reaches_the_ccs_ends_only_beyond_it(other, expected):
+    assert reach([1.0, 300.0], other) == expected

@@ -337,5 +337,5 @@ def test_values_that_are_not_finite_are_refused(garble):
         weights[1][0] = math.inf
     else:
         D[0][1] = D[1][0] = math.nan
-    with pytest.raises(ModalError, match="not finite"):
+    with pytest.raises(ModalError, match="not finite"), np.errstate(invalid="ignore"):
         written(rates, weights, D=D)

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from unwound_rc import ccs
 from unwound_rc.characterise import load_kit
 from unwound_rc.characterise.model import ArcModel, CellModel, PinModel
 from unwound_rc.liberty import read_library
@@ -91,3 +92,62 @@ def test_header_attribute_missing_from_kit_is_refused(tmp_path, kit_library, mon
     monkeypatch.setattr(kit_library, "attributes", attributes)
     with pytest.raises(WriterError, match="slew_derate_from_library"):
         merge_library("own", kit_library, [fragment], tmp_path / "own.lib")
+
+
+# CCS vectors and receiver tables
+
+def ccs_model():
+    slews = [0.02 * NS, 0.4 * NS]
+    loads = [0.001 * PF, 0.05 * PF]
+    model = inverter_model(slews, loads)
+    vectors = {True: [], False: []}
+    for rising, sign in ((True, 1.0), (False, -1.0)):
+        for slew in slews:
+            for load in loads:
+                # a triangle of 0.2 ns that carries load x 1.2 V
+                peak = 2 * load * 1.2 / 0.2e-9
+                times = np.array([0.0, 0.05e-9, 0.2e-9]) + slew
+                vectors[rising].append(ccs.Vector(slew, load, rising, slew / 0.6 / 2, times,
+                                                  sign * np.array([0.02 * peak, peak, 0.01 * peak])))
+    model.arcs[0].currents = vectors
+    receiver_slews = (0.01 * NS, 0.05 * NS, 1.0 * NS)
+    model.pins[1].receivers = {True: (receiver_slews, [(2.0e-15, 4.0e-15, 5.0e-15)] * 3),
+                               False: (receiver_slews, [(2.1e-15, 3.9e-15, 5.2e-15)] * 3)}
+    return model
+
+
+def test_ccs_and_receivers_round_trip(tmp_path, kit_library):
+    model = ccs_model()
+    fragment = tmp_path / "cells" / "sg13g2_inv_1.lib"
+    write_fragment(model, fragment, NS, PF, 1e-6)
+    merged = tmp_path / "own.lib"
+    merge_library("unwound_sg13g2_typ_1p20V_25C", kit_library, [fragment], merged)
+    text = merged.read_text()
+    assert "voltage_map (VDD, 1.2);" in text and "voltage_map (VSS, 0.0);" in text
+    assert "define_group (receiver_capacitance3_rise, receiver_capacitance);" in text
+
+    library = read_library(merged)
+    assert library.header.current_unit == 1e-6
+    cell = library.cell("sg13g2_inv_1")
+    fall = cell.arc("Y", "A").currents["output_current_fall"]
+    assert list(fall.slews) == [0.02, 0.4] and list(fall.loads) == [0.001, 0.05]
+    vector = fall.vector(1, 1)
+    # 0.05 pF x 1.2 V over 0.2 ns peaks at 600 uA, written negative for a falling edge
+    assert list(vector.times) == pytest.approx([0.4, 0.45, 0.6])
+    assert list(vector.values) == pytest.approx([-12, -600, -6])
+    assert vector.reference_time == pytest.approx(0.33333, abs=1e-5)
+    third = cell.pin("A").receivers["receiver_capacitance3_fall"]
+    assert third.lookup(input_net_transition=0.05) == pytest.approx(0.0052)
+    assert list(third.indices[0]) == [0.01, 0.05, 1.0]
+
+
+def test_ccs_vectors_without_a_current_unit_are_refused(tmp_path):
+    with pytest.raises(WriterError, match="current unit"):
+        write_fragment(ccs_model(), tmp_path / "cells" / "sg13g2_inv_1.lib", NS, PF)
+
+
+def test_pin_with_one_receiver_edge_is_refused(tmp_path):
+    model = ccs_model()
+    del model.pins[1].receivers[False]
+    with pytest.raises(WriterError, match="no falling receiver"):
+        write_fragment(model, tmp_path / "cells" / "sg13g2_inv_1.lib", NS, PF, 1e-6)

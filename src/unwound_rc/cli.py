@@ -69,7 +69,7 @@ def command_characterise(arguments):
         for cell_name in arguments.cells:
             model = characterise_cell(kit_library, cell_name, corner.name, pool)
             path = fragment_path(arguments.lib_dir, corner.name, cell_name)
-            write_fragment(model, path, header.time_unit, header.capacitance_unit)
+            write_fragment(model, path, header.time_unit, header.capacitance_unit, header.current_unit)
             print(f"wrote {path} ({model.runs} ngspice runs)")
             models.append(model)
     if not arguments.no_merge:

@@ -14,7 +14,7 @@ from scipy.optimize import brentq
 from scipy.special import lambertw
 
 from . import kit, modal
-from .characterise.measure import Thresholds
+from .characterise.measure import Levels, Thresholds, output_levels
 from .liberty import LibertyError, read_library
 
 LN2 = math.log(2.0)
@@ -35,25 +35,6 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 class DriverError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Levels:
-    """Output levels of one edge as shares of the swing from the rail it leaves."""
-    lower: float
-    middle: float
-    upper: float
-
-    @property
-    def step_span(self):
-        """Time between the slew levels of a step into one RC, in time constants."""
-        return math.log((1 - self.lower) / (1 - self.upper))
-
-
-def output_levels(thresholds, rising):
-    if rising:
-        return Levels(thresholds.slew_lower_rise, thresholds.output_rise, thresholds.slew_upper_rise)
-    return Levels(1 - thresholds.slew_upper_fall, 1 - thresholds.output_fall, 1 - thresholds.slew_lower_fall)
 
 
 @dataclass

@@ -101,5 +101,31 @@ cell (sg13g2_buf_1) {
     rise_capacitance : 0.00295299;
     fall_capacitance : 0.002952983;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020016, 0.0020681, 0.0021572, 0.0022198, 0.0022795, 0.0023271, 0.0023729, 0.0024177, 0.0024606, 0.0025033");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.001969, 0.0020309, 0.0021077, 0.0021634, 0.002221, 0.0022716, 0.0023269, 0.0023889, 0.0024571, 0.0025339");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023112, 0.0025394, 0.0031638, 0.0038591, 0.0045656, 0.0046152, 0.0045419, 0.0044691, 0.0043987, 0.004328");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0022749, 0.0024721, 0.0030601, 0.0037376, 0.0044914, 0.0046203, 0.0045341, 0.0044333, 0.0043212, 0.0041941");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0062945, 0.0057858, 0.0046263, 0.0034267, 0.0022172, 0.0020235, 0.0020181, 0.0020153, 0.0020138, 0.002013");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0064303, 0.0059797, 0.0049056, 0.0037499, 0.0024749, 0.0021547, 0.0021451, 0.0021413, 0.0021388, 0.0021373");
+      }
+    }
   }
 }

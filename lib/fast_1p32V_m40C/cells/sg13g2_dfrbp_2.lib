@@ -232,12 +232,64 @@ cell (sg13g2_dfrbp_2) {
     rise_capacitance : 0.003954699;
     fall_capacitance : 0.003954722;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002713, 0.0027841, 0.0028863, 0.0029632, 0.0030391, 0.0031008, 0.0031612, 0.0032201, 0.0032768, 0.0033338");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0026631, 0.0027304, 0.0028177, 0.0028835, 0.0029524, 0.0030129, 0.0030781, 0.0031497, 0.0032279, 0.0033164");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0030639, 0.0033114, 0.0039941, 0.0049044, 0.005934, 0.0062302, 0.0061134, 0.0060153, 0.005922, 0.0058276");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0030033, 0.0032009, 0.0037984, 0.0046613, 0.0055937, 0.006251, 0.0061338, 0.0060212, 0.0058929, 0.0057464");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0083953, 0.0078464, 0.0065665, 0.0050087, 0.0032743, 0.0026752, 0.0026994, 0.0026983, 0.0026963, 0.0026952");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0086115, 0.0081467, 0.0070318, 0.0055728, 0.0040014, 0.0028637, 0.0028761, 0.0028657, 0.0028623, 0.0028603");
+      }
+    }
   }
   pin (D) {
     direction : input;
     capacitance : 0.001817195;
     rise_capacitance : 0.001817152;
     fall_capacitance : 0.001817195;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0011308, 0.0011846, 0.0012517, 0.0012981, 0.0013433, 0.001381, 0.0014203, 0.0014628, 0.0015079, 0.0015576");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.001161, 0.0012365, 0.0013223, 0.0013716, 0.0014124, 0.001442, 0.0014698, 0.0014966, 0.0015227, 0.0015495");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.001263, 0.001405, 0.0018366, 0.0025162, 0.0029133, 0.0028682, 0.0028078, 0.0027401, 0.0026666, 0.0025848");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0014322, 0.0015539, 0.0019226, 0.0024869, 0.0028437, 0.0028145, 0.0027716, 0.0027286, 0.0026862, 0.002642");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0043646, 0.0040172, 0.0032016, 0.0020662, 0.001357, 0.0013297, 0.0013212, 0.0013166, 0.0013141, 0.0013125");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0040353, 0.0036638, 0.0028964, 0.0019265, 0.0012891, 0.001258, 0.001253, 0.00125, 0.0012484, 0.0012474");
+      }
+    }
   }
   pin (RESET_B) {
     direction : input;
@@ -245,6 +297,32 @@ cell (sg13g2_dfrbp_2) {
     rise_capacitance : 0.004767184;
     fall_capacitance : 0.004627218;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.003599, 0.0036673, 0.0037827, 0.0039234, 0.0041292, 0.0042565, 0.0043052, 0.0043302, 0.0043465, 0.0043596");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0038757, 0.0039728, 0.0040638, 0.0041205, 0.0041764, 0.0042249, 0.004277, 0.0043338, 0.0043954, 0.0044657");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0044495, 0.0049543, 0.005322, 0.0054054, 0.0055525, 0.0056711, 0.0059846, 0.0060128, 0.0059879, 0.0059666");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0040577, 0.0041418, 0.004414, 0.004858, 0.0053276, 0.0057307, 0.0058513, 0.0058102, 0.0057303, 0.0056296");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0081641, 0.0072364, 0.0063961, 0.0059192, 0.0051839, 0.0046874, 0.0040949, 0.0039895, 0.0039849, 0.003983");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0073311, 0.0069702, 0.0063555, 0.0055664, 0.0047394, 0.0040358, 0.0037863, 0.0037593, 0.0037477, 0.0037389");
+      }
+    }
   }
   ff (IQ, IQN) {
     clear : "!RESET_B";

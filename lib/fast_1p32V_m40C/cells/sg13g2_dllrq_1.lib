@@ -250,6 +250,32 @@ cell (sg13g2_dllrq_1) {
     rise_capacitance : 0.00295302;
     fall_capacitance : 0.00295303;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0019901, 0.0020627, 0.0021581, 0.0022235, 0.0022852, 0.0023339, 0.0023807, 0.0024264, 0.00247, 0.0025137");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.001962, 0.0020276, 0.0021088, 0.0021671, 0.0022269, 0.0022795, 0.0023372, 0.0024021, 0.0024737, 0.0025535");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023149, 0.0025655, 0.0032458, 0.0040245, 0.0046224, 0.0045969, 0.0045287, 0.0044547, 0.0043828, 0.0043106");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0022725, 0.0024886, 0.0031301, 0.0038913, 0.0045775, 0.0046008, 0.0045165, 0.004411, 0.0042933, 0.004161");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0063177, 0.0057605, 0.0045012, 0.0031695, 0.0021182, 0.0020344, 0.0020191, 0.0020155, 0.0020139, 0.002013");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0064516, 0.0059634, 0.0047979, 0.0035103, 0.0023311, 0.0021643, 0.0021459, 0.0021416, 0.0021389, 0.0021374");
+      }
+    }
   }
   pin (GATE_N) {
     direction : input;
@@ -258,6 +284,32 @@ cell (sg13g2_dllrq_1) {
     rise_capacitance : 0.003402284;
     fall_capacitance : 0.003402258;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0022485, 0.0023183, 0.0024191, 0.0024972, 0.0025778, 0.0026472, 0.0027205, 0.0027991, 0.0028828, 0.0029743");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023328, 0.0024039, 0.0024855, 0.0025403, 0.0025925, 0.0026345, 0.0026758, 0.002717, 0.0027575, 0.0027992");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0026809, 0.0029728, 0.0037675, 0.0047452, 0.0054125, 0.0053301, 0.0051976, 0.0050677, 0.0049293, 0.0047774");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0025754, 0.0027479, 0.0032747, 0.0040066, 0.00466, 0.0052771, 0.0052887, 0.0052238, 0.0051577, 0.0050891");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0073689, 0.0067564, 0.0053123, 0.0036502, 0.0024476, 0.0023973, 0.0024122, 0.0024095, 0.0024079, 0.002407");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0073167, 0.0068802, 0.0058856, 0.0046506, 0.0035393, 0.0025084, 0.0023871, 0.0023815, 0.0023785, 0.0023766");
+      }
+    }
   }
   pin (RESET_B) {
     direction : input;
@@ -265,6 +317,32 @@ cell (sg13g2_dllrq_1) {
     rise_capacitance : 0.003664586;
     fall_capacitance : 0.00360129;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024983, 0.0025532, 0.0026562, 0.0027816, 0.0029849, 0.0031387, 0.0032113, 0.0032538, 0.003286, 0.003316");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0025386, 0.0025955, 0.0026672, 0.0027239, 0.0027839, 0.0028356, 0.002889, 0.0029443, 0.0030013, 0.003063");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0030666, 0.0035751, 0.0041408, 0.0044757, 0.004798, 0.0052111, 0.0051428, 0.0050746, 0.0050219, 0.0049723");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0027885, 0.0029367, 0.0033837, 0.0040487, 0.0047177, 0.0053089, 0.0052821, 0.0052106, 0.0051318, 0.0050426");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.007477, 0.0065772, 0.0054711, 0.0046553, 0.0036633, 0.0026591, 0.0025796, 0.0025751, 0.002573, 0.0025719");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0074773, 0.0071128, 0.0062629, 0.0051237, 0.0039699, 0.0029541, 0.0028613, 0.0028309, 0.0028078, 0.0027894");
+      }
+    }
   }
   latch (IQ, IQN) {
     clear : "!RESET_B";

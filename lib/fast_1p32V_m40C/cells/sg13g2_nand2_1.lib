@@ -210,6 +210,32 @@ cell (sg13g2_nand2_1) {
     rise_capacitance : 0.003954654;
     fall_capacitance : 0.003954669;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0025296, 0.0026893, 0.002858, 0.0029573, 0.0030415, 0.0031016, 0.0031548, 0.0032017, 0.0032429, 0.0032797");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023898, 0.0025916, 0.0028154, 0.002953, 0.0030841, 0.0032008, 0.003336, 0.003493, 0.0036629, 0.0038392");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0028042, 0.003174, 0.0043054, 0.0059281, 0.0062661, 0.0061888, 0.0061113, 0.0060386, 0.0059738, 0.0059144");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0033011, 0.0038406, 0.0053417, 0.0062367, 0.0061061, 0.0059248, 0.0057063, 0.005448, 0.0051671, 0.0048746");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0092428, 0.0082884, 0.0061695, 0.0034867, 0.0027694, 0.0027343, 0.0027166, 0.0027073, 0.002702, 0.0026989");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0088473, 0.0075335, 0.0047223, 0.0030356, 0.0029033, 0.0028826, 0.0028714, 0.0028661, 0.0028626, 0.0028605");
+      }
+    }
   }
   pin (B) {
     direction : input;
@@ -217,5 +243,31 @@ cell (sg13g2_nand2_1) {
     rise_capacitance : 0.003901396;
     fall_capacitance : 0.003837967;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0026287, 0.0027183, 0.002844, 0.0029751, 0.0031815, 0.0033713, 0.0034584, 0.0034993, 0.0035315, 0.00356");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002621, 0.0027106, 0.0028268, 0.0029111, 0.0029964, 0.0030699, 0.0031493, 0.003237, 0.0033326, 0.0034383");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0031462, 0.0036393, 0.0045711, 0.0056833, 0.0058808, 0.0055786, 0.0054376, 0.0053718, 0.005319, 0.0052718");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0030397, 0.0033565, 0.0042889, 0.0054802, 0.0056723, 0.0056006, 0.0054979, 0.0053729, 0.0052301, 0.0050673");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0082153, 0.0072519, 0.0055402, 0.0035438, 0.0027316, 0.0027099, 0.0027024, 0.0026987, 0.0026966, 0.0026954");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0080778, 0.0073785, 0.0056894, 0.0036918, 0.0031902, 0.0031138, 0.0030694, 0.0030387, 0.0030154, 0.0029969");
+      }
+    }
   }
 }

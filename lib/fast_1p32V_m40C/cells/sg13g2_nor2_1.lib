@@ -210,6 +210,32 @@ cell (sg13g2_nor2_1) {
     rise_capacitance : 0.003822421;
     fall_capacitance : 0.003887559;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0026749, 0.0027599, 0.0028837, 0.0029756, 0.0030646, 0.0031351, 0.0032026, 0.0032672, 0.0033287, 0.0033897");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0025903, 0.0026667, 0.0027824, 0.002921, 0.0031399, 0.0033205, 0.0033994, 0.0034469, 0.0034922, 0.0035401");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0030539, 0.0033903, 0.0042894, 0.0054551, 0.0055848, 0.0055211, 0.0054387, 0.0053527, 0.0052676, 0.0051804");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0031115, 0.0035432, 0.0043591, 0.0053092, 0.0057517, 0.0055015, 0.0053777, 0.005302, 0.0052284, 0.0051494");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0078439, 0.0071265, 0.0054687, 0.0034907, 0.0030737, 0.0029929, 0.002948, 0.0029157, 0.0028921, 0.0028731");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0082949, 0.0074565, 0.0059432, 0.0041715, 0.0029601, 0.0028837, 0.0028717, 0.0028662, 0.0028626, 0.0028605");
+      }
+    }
   }
   pin (B) {
     direction : input;
@@ -217,5 +243,31 @@ cell (sg13g2_nor2_1) {
     rise_capacitance : 0.003954729;
     fall_capacitance : 0.003954428;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0022752, 0.0025101, 0.002814, 0.0029985, 0.003154, 0.0032712, 0.0033875, 0.0035087, 0.0036347, 0.0037668");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024464, 0.0026034, 0.0027532, 0.0028398, 0.0029159, 0.0029749, 0.003033, 0.0030914, 0.0031494, 0.0032084");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0034055, 0.004082, 0.0057088, 0.0063342, 0.0061073, 0.0059216, 0.0057328, 0.0055329, 0.0053245, 0.0051052");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0026347, 0.0029559, 0.0040184, 0.0056137, 0.0063074, 0.0062666, 0.0061912, 0.0061051, 0.0060151, 0.0059207");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0089774, 0.0073754, 0.0041753, 0.002776, 0.0027269, 0.0027117, 0.0027038, 0.0026994, 0.002697, 0.0026956");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0097048, 0.0088303, 0.0068619, 0.004252, 0.0030207, 0.0029339, 0.0029009, 0.0028837, 0.0028735, 0.0028675");
+      }
+    }
   }
 }

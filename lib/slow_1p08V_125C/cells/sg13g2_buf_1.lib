@@ -89,5 +89,31 @@ cell (sg13g2_buf_1) {
     rise_capacitance : 0.002654591;
     fall_capacitance : 0.002654559;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0017712, 0.0018107, 0.0018709, 0.0019193, 0.0019643, 0.0019988, 0.0020323, 0.0020649, 0.0020962, 0.0021277");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0017167, 0.001757, 0.0018095, 0.0018482, 0.0018856, 0.0019171, 0.0019508, 0.0019875, 0.0020272, 0.0020729");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.001844, 0.0019226, 0.0021315, 0.0024669, 0.0030813, 0.0035842, 0.0041244, 0.0041625, 0.0041125, 0.0040611");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.001845, 0.0019076, 0.0020986, 0.0024147, 0.0030141, 0.0035149, 0.0041186, 0.0042039, 0.0041416, 0.0040673");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0060789, 0.0058623, 0.0053985, 0.0047743, 0.0037398, 0.0028988, 0.0020048, 0.0018659, 0.0018626, 0.0018608");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0062136, 0.0060189, 0.0056011, 0.0050301, 0.004037, 0.0032066, 0.0022165, 0.001997, 0.001991, 0.0019881");
+      }
+    }
   }
 }

@@ -222,12 +222,64 @@ cell (sg13g2_dfrbp_2) {
     rise_capacitance : 0.00355711;
     fall_capacitance : 0.003557112;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024322, 0.0024691, 0.0025274, 0.0025789, 0.0026315, 0.0026738, 0.0027161, 0.0027587, 0.0028006, 0.0028437");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023451, 0.0023842, 0.0024389, 0.0024815, 0.0025241, 0.0025604, 0.0025993, 0.0026416, 0.0026867, 0.0027378");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024876, 0.0025697, 0.0027873, 0.0031314, 0.0037785, 0.0045914, 0.0052842, 0.0055767, 0.0055148, 0.0054551");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024778, 0.002541, 0.0027368, 0.0030593, 0.0036789, 0.004465, 0.0051302, 0.005693, 0.0055987, 0.0055183");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0079734, 0.007758, 0.007286, 0.006641, 0.0055386, 0.0042132, 0.0030681, 0.0025225, 0.0025102, 0.0024919");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0082063, 0.0080137, 0.0075831, 0.0069926, 0.0059564, 0.0046859, 0.0035906, 0.0026408, 0.0026692, 0.0026617");
+      }
+    }
   }
   pin (D) {
     direction : input;
     capacitance : 0.001630754;
     rise_capacitance : 0.001630726;
     fall_capacitance : 0.001630754;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0010046, 0.0010373, 0.0010823, 0.0011166, 0.0011486, 0.0011738, 0.0011991, 0.0012252, 0.001252, 0.0012816");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0010695, 0.0011149, 0.0011526, 0.0011718, 0.0011888, 0.0012018, 0.0012142, 0.0012264, 0.0012385, 0.001251");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0010282, 0.0010724, 0.0011955, 0.0014056, 0.0018151, 0.002358, 0.0026144, 0.0025833, 0.0025418, 0.0024945");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0011798, 0.0011851, 0.0012096, 0.0012645, 0.0013814, 0.0015676, 0.0019467, 0.0022602, 0.0023667, 0.0025526");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0041001, 0.003952, 0.0036546, 0.0032535, 0.0025588, 0.001681, 0.0012328, 0.0012145, 0.0012096, 0.0012068");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0037102, 0.0035887, 0.003458, 0.0033272, 0.0031089, 0.0027967, 0.0021971, 0.0016965, 0.0015065, 0.0011961");
+      }
+    }
   }
   pin (RESET_B) {
     direction : input;
@@ -235,6 +287,32 @@ cell (sg13g2_dfrbp_2) {
     rise_capacitance : 0.004230352;
     fall_capacitance : 0.004077307;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0032258, 0.0032589, 0.0033012, 0.0033388, 0.0033913, 0.0034553, 0.0035478, 0.0036701, 0.0037734, 0.0038134");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0033772, 0.003454, 0.0035309, 0.0035744, 0.0036112, 0.0036393, 0.003667, 0.0036957, 0.0037261, 0.0037596");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.00343, 0.0036329, 0.0041095, 0.0044761, 0.0046239, 0.0047413, 0.004947, 0.0050917, 0.0052414, 0.0053112");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0034236, 0.0034361, 0.0035057, 0.0036349, 0.0038965, 0.0042715, 0.0046769, 0.0049169, 0.0051081, 0.0051178");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.007942, 0.007555, 0.0067347, 0.0060907, 0.0057376, 0.0054012, 0.0048606, 0.0043373, 0.003854, 0.0036486");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0067725, 0.0065738, 0.0063008, 0.0060164, 0.0055494, 0.0049301, 0.0042695, 0.0038675, 0.0035552, 0.0035126");
+      }
+    }
   }
   ff (IQ, IQN) {
     clear : "!RESET_B";

@@ -228,6 +228,32 @@ cell (sg13g2_dllrq_1) {
     rise_capacitance : 0.00265463;
     fall_capacitance : 0.002654618;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0017585, 0.0017994, 0.0018658, 0.001918, 0.0019654, 0.0020015, 0.0020362, 0.0020699, 0.002102, 0.0021344");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.001711, 0.0017502, 0.0018061, 0.0018472, 0.0018866, 0.0019198, 0.0019552, 0.0019937, 0.0020355, 0.0020838");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0018332, 0.0019216, 0.0021512, 0.0025189, 0.0031732, 0.0037976, 0.0041671, 0.0041492, 0.0041024, 0.0040498");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0018337, 0.0019014, 0.0021099, 0.0024562, 0.0030994, 0.0037397, 0.0041784, 0.0041892, 0.0041273, 0.0040491");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0061269, 0.0058923, 0.0053818, 0.0046997, 0.0035994, 0.0025723, 0.0019312, 0.0018737, 0.0018634, 0.0018611");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0062452, 0.0060456, 0.005593, 0.0049706, 0.0039068, 0.0028629, 0.0021164, 0.002004, 0.0019923, 0.0019886");
+      }
+    }
   }
   pin (GATE_N) {
     direction : input;
@@ -236,6 +262,32 @@ cell (sg13g2_dllrq_1) {
     rise_capacitance : 0.003058849;
     fall_capacitance : 0.003058901;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020129, 0.0020492, 0.0021056, 0.0021554, 0.0022075, 0.0022511, 0.0022963, 0.002344, 0.0023935, 0.002448");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020382, 0.0020841, 0.0021442, 0.0021857, 0.0022237, 0.002254, 0.0022846, 0.0023144, 0.0023143, 0.0023796");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0021452, 0.0022409, 0.0024947, 0.0028952, 0.0036389, 0.0044464, 0.0048517, 0.0048083, 0.0047271, 0.0046372");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0021015, 0.0021561, 0.0023306, 0.0026262, 0.0031995, 0.0038601, 0.0043508, 0.0048293, 0.0048566, 0.0047492");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.007044, 0.0068097, 0.0062882, 0.0055627, 0.0043166, 0.0029959, 0.0022746, 0.0022201, 0.0022176, 0.0022159");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0070472, 0.0068503, 0.0064381, 0.0058907, 0.0049354, 0.003868, 0.0030551, 0.0022629, 0.0022233, 0.0022194");
+      }
+    }
   }
   pin (RESET_B) {
     direction : input;
@@ -243,6 +295,32 @@ cell (sg13g2_dllrq_1) {
     rise_capacitance : 0.003283108;
     fall_capacitance : 0.003213732;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0022452, 0.0022701, 0.0023105, 0.0023537, 0.0024158, 0.0024913, 0.0025998, 0.0027406, 0.0028318, 0.0028748");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002238, 0.0022779, 0.0023215, 0.0023551, 0.0023902, 0.0024203, 0.0024522, 0.0024865, 0.0025222, 0.0025613");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023511, 0.0025215, 0.0029819, 0.0034432, 0.0037204, 0.0040649, 0.0043976, 0.0047477, 0.0046385, 0.0045684");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023293, 0.0023659, 0.0025044, 0.0027373, 0.0031842, 0.0037633, 0.0042312, 0.0047366, 0.0047371, 0.0046956");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0072757, 0.0069578, 0.0061665, 0.0053665, 0.0047956, 0.0040901, 0.0033192, 0.0024418, 0.002377, 0.0023741");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0069793, 0.0068248, 0.0065082, 0.0060753, 0.0053178, 0.0043744, 0.0035941, 0.0027529, 0.0026664, 0.0026352");
+      }
+    }
   }
   latch (IQ, IQN) {
     clear : "!RESET_B";

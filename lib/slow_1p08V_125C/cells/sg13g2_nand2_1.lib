@@ -202,6 +202,32 @@ cell (sg13g2_nand2_1) {
     rise_capacitance : 0.003557056;
     fall_capacitance : 0.003557032;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0021914, 0.0023028, 0.0024527, 0.0025486, 0.0026284, 0.0026863, 0.0027394, 0.002789, 0.0028353, 0.002881");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020359, 0.0021617, 0.0023357, 0.0024452, 0.0025359, 0.0026044, 0.0026735, 0.0027482, 0.0028305, 0.0029259");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002236, 0.0023744, 0.0027218, 0.003323, 0.0044892, 0.0055636, 0.0056024, 0.0055314, 0.0054606, 0.005388");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024715, 0.0026645, 0.0031454, 0.0039413, 0.0052277, 0.0056891, 0.0056089, 0.0054932, 0.0053607, 0.0052045");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0089524, 0.0084661, 0.0075701, 0.0064282, 0.004479, 0.0027223, 0.0025313, 0.0025136, 0.0025038, 0.0024982");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0089882, 0.0083841, 0.0072278, 0.0057604, 0.0036037, 0.0027394, 0.0026861, 0.0026732, 0.002666, 0.0026619");
+      }
+    }
   }
   pin (B) {
     direction : input;
@@ -209,5 +235,31 @@ cell (sg13g2_nand2_1) {
     rise_capacitance : 0.003496675;
     fall_capacitance : 0.003427036;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023379, 0.0023877, 0.0024622, 0.0025206, 0.0025899, 0.0026687, 0.0027795, 0.0029252, 0.0030415, 0.0030893");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0022985, 0.0023473, 0.0024196, 0.0024757, 0.0025303, 0.002576, 0.002624, 0.0026756, 0.0027307, 0.0027936");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024624, 0.0026248, 0.0030653, 0.0035795, 0.0043025, 0.0052074, 0.0053466, 0.0051133, 0.004922, 0.0048436");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002451, 0.0025405, 0.0028222, 0.0032913, 0.0041753, 0.0049947, 0.0050826, 0.0050424, 0.0049776, 0.0048936");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0079448, 0.0075767, 0.0067298, 0.0058126, 0.0045549, 0.0030002, 0.0025138, 0.0024994, 0.002495, 0.0024925");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0077124, 0.0074559, 0.006853, 0.0060095, 0.0045477, 0.0032052, 0.0029547, 0.0028883, 0.0028509, 0.0028243");
+      }
+    }
   }
 }

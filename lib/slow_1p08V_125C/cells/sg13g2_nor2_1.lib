@@ -206,6 +206,32 @@ cell (sg13g2_nor2_1) {
     rise_capacitance : 0.003409998;
     fall_capacitance : 0.003477307;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023873, 0.0024329, 0.0025055, 0.0025695, 0.0026335, 0.0026841, 0.0027338, 0.0027829, 0.0028301, 0.0028782");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0022765, 0.0023201, 0.0023747, 0.0024186, 0.0024791, 0.0025548, 0.0026675, 0.0028198, 0.0029491, 0.0030113");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024609, 0.0025613, 0.0028446, 0.003296, 0.0041451, 0.0048715, 0.0049115, 0.0048829, 0.0048359, 0.0047799");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024495, 0.002574, 0.0029555, 0.0034525, 0.0041089, 0.0049286, 0.0053152, 0.0051079, 0.0048972, 0.0047961");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0073898, 0.0071252, 0.0065193, 0.005683, 0.0042507, 0.0030363, 0.0028544, 0.0027783, 0.0027346, 0.0027045");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0080211, 0.0077251, 0.0070167, 0.0061614, 0.0050255, 0.0036061, 0.0027438, 0.0026742, 0.0026665, 0.0026622");
+      }
+    }
   }
   pin (B) {
     direction : input;
@@ -213,5 +239,31 @@ cell (sg13g2_nor2_1) {
     rise_capacitance : 0.003557079;
     fall_capacitance : 0.003556842;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0019741, 0.0020998, 0.0023197, 0.0024852, 0.0026198, 0.0027103, 0.0027905, 0.0028655, 0.0029382, 0.0030148");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020743, 0.0022007, 0.0023468, 0.0024299, 0.0024994, 0.0025519, 0.0026032, 0.0026559, 0.0027104, 0.0027705");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024538, 0.0027614, 0.0033534, 0.0042138, 0.005519, 0.0056554, 0.0055331, 0.0054134, 0.0052952, 0.0051692");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0021229, 0.0022302, 0.002528, 0.0030783, 0.0041652, 0.0053937, 0.0056806, 0.0056241, 0.0055465, 0.005454");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0091693, 0.0083937, 0.0069559, 0.005252, 0.0029573, 0.0025263, 0.0025089, 0.0025002, 0.0024955, 0.0024927");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0094145, 0.0089374, 0.0081252, 0.0070917, 0.0052873, 0.0033124, 0.0027531, 0.0027064, 0.0026868, 0.0026752");
+      }
+    }
   }
 }

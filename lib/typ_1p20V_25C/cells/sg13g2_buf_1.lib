@@ -93,5 +93,31 @@ cell (sg13g2_buf_1) {
     rise_capacitance : 0.002798508;
     fall_capacitance : 0.002798509;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0018777, 0.0019291, 0.0020037, 0.0020581, 0.0021085, 0.0021485, 0.0021875, 0.0022256, 0.0022626, 0.0023002");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0018356, 0.0018859, 0.0019482, 0.0019921, 0.0020361, 0.0020743, 0.0021155, 0.002161, 0.002211, 0.0022689");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020466, 0.0021834, 0.0025605, 0.0031416, 0.0037976, 0.0043789, 0.0043862, 0.0043248, 0.0042645, 0.0042026");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020278, 0.0021377, 0.002474, 0.0030167, 0.003653, 0.0043118, 0.0044163, 0.0043455, 0.0042644, 0.0041693");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0062285, 0.0058949, 0.0051427, 0.0041348, 0.0030243, 0.0020522, 0.0019436, 0.0019398, 0.0019379, 0.0019367");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0063621, 0.0060714, 0.0054111, 0.004487, 0.0034221, 0.0023381, 0.0020783, 0.0020708, 0.0020673, 0.0020652");
+      }
+    }
   }
 }

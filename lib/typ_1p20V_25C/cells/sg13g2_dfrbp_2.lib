@@ -224,12 +224,64 @@ cell (sg13g2_dfrbp_2) {
     rise_capacitance : 0.003748989;
     fall_capacitance : 0.00374905;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0025632, 0.0026146, 0.0026931, 0.0027561, 0.0028178, 0.0028683, 0.0029188, 0.0029691, 0.0030182, 0.0030686");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024952, 0.0025473, 0.0026156, 0.0026659, 0.0027172, 0.0027622, 0.0028106, 0.0028633, 0.0029203, 0.0029853");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0027397, 0.0028843, 0.0032804, 0.0039008, 0.0048852, 0.0056421, 0.0058958, 0.0058152, 0.0057348, 0.0056518");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0027046, 0.0028149, 0.0031562, 0.0037116, 0.004645, 0.0053537, 0.0059799, 0.005874, 0.0057838, 0.0056771");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0082275, 0.0078821, 0.0070916, 0.0060034, 0.0043719, 0.0031098, 0.0026024, 0.002597, 0.0025947, 0.0025933");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0084508, 0.0081547, 0.0074721, 0.006513, 0.0049841, 0.0038081, 0.0027473, 0.0027744, 0.0027672, 0.0027643");
+      }
+    }
   }
   pin (D) {
     direction : input;
     capacitance : 0.001720423;
     rise_capacitance : 0.001720371;
     fall_capacitance : 0.001720423;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0010619, 0.0011038, 0.0011599, 0.0011995, 0.0012369, 0.0012677, 0.0012995, 0.0013334, 0.0013696, 0.0014105");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0011519, 0.0011969, 0.0012347, 0.001257, 0.0012773, 0.001293, 0.0013085, 0.0013238, 0.0013387, 0.0013538");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.001131, 0.0012131, 0.001456, 0.0018613, 0.0025704, 0.0027636, 0.0027206, 0.0026679, 0.0026097, 0.0025427");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0012879, 0.0012958, 0.0013486, 0.001453, 0.0016777, 0.0020797, 0.0023893, 0.0025467, 0.0026869, 0.0026722");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0042508, 0.0040229, 0.0035181, 0.0028109, 0.0016531, 0.0012858, 0.0012707, 0.0012649, 0.0012617, 0.0012598");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0037907, 0.0036661, 0.0034924, 0.00328, 0.0028918, 0.0022488, 0.0017458, 0.0014715, 0.001224, 0.0012081");
+      }
+    }
   }
   pin (RESET_B) {
     direction : input;
@@ -237,6 +289,32 @@ cell (sg13g2_dfrbp_2) {
     rise_capacitance : 0.004487742;
     fall_capacitance : 0.004611803;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0033959, 0.0034413, 0.0035043, 0.0035689, 0.0036694, 0.0037959, 0.0039471, 0.0040277, 0.0040563, 0.0040724");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0035861, 0.0036613, 0.0037401, 0.003793, 0.0038457, 0.003891, 0.0039394, 0.0039908, 0.0040445, 0.0041039");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0038621, 0.0042286, 0.0048062, 0.0049859, 0.0051287, 0.005327, 0.0054147, 0.0056413, 0.0056517, 0.0056263");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0036671, 0.0037326, 0.0039848, 0.0044194, 0.0052274, 0.0059243, 0.006269, 0.0062667, 0.0061478, 0.0059885");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0081557, 0.0074924, 0.0064688, 0.0060377, 0.005572, 0.0049579, 0.0044478, 0.0039055, 0.0038173, 0.0038141");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0085935, 0.0083073, 0.0077315, 0.0069446, 0.0055726, 0.0043758, 0.003722, 0.0036047, 0.0036239, 0.003615");
+      }
+    }
   }
   ff (IQ, IQN) {
     clear : "!RESET_B";

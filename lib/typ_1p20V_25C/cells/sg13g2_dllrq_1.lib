@@ -230,6 +230,32 @@ cell (sg13g2_dllrq_1) {
     rise_capacitance : 0.00279855;
     fall_capacitance : 0.002798578;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0018641, 0.0019198, 0.0020014, 0.002059, 0.0021117, 0.0021531, 0.0021932, 0.0022324, 0.0022703, 0.0023089");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0018287, 0.0018805, 0.0019468, 0.001993, 0.0020392, 0.0020792, 0.0021222, 0.0021699, 0.0022226, 0.0022836");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020414, 0.0021931, 0.0026078, 0.003233, 0.0040371, 0.0044025, 0.0043715, 0.0043134, 0.0042518, 0.0041879");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020184, 0.0021384, 0.0025074, 0.003095, 0.0038826, 0.00438, 0.0044005, 0.0043301, 0.0042449, 0.0041445");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0062706, 0.0059036, 0.0050774, 0.0039956, 0.0026574, 0.0020055, 0.0019514, 0.0019405, 0.001938, 0.0019368");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0063938, 0.0060843, 0.0053648, 0.0043677, 0.0030704, 0.0022239, 0.0020852, 0.0020717, 0.0020676, 0.0020653");
+      }
+    }
   }
   pin (GATE_N) {
     direction : input;
@@ -238,6 +264,32 @@ cell (sg13g2_dllrq_1) {
     rise_capacitance : 0.003224313;
     fall_capacitance : 0.003224401;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0021269, 0.0021751, 0.0022479, 0.0023078, 0.0023693, 0.0024219, 0.0024773, 0.0025362, 0.0025984, 0.0026678");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.00218, 0.0022382, 0.0023067, 0.0023517, 0.0023941, 0.0024285, 0.0024629, 0.0024977, 0.0025323, 0.0025688");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023766, 0.0025383, 0.0029828, 0.0036696, 0.0047022, 0.0051292, 0.0050723, 0.0049759, 0.0048735, 0.0047585");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023044, 0.0023995, 0.0026998, 0.0031903, 0.0039667, 0.0044649, 0.0050453, 0.0050459, 0.0049911, 0.0049317");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0072395, 0.0068767, 0.0060275, 0.0048474, 0.0031446, 0.0023719, 0.0023184, 0.0023151, 0.0023131, 0.0023119");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0072158, 0.0069275, 0.0063056, 0.005457, 0.0041861, 0.0033524, 0.0023954, 0.0023076, 0.002303, 0.0023003");
+      }
+    }
   }
   pin (RESET_B) {
     direction : input;
@@ -245,6 +297,32 @@ cell (sg13g2_dllrq_1) {
     rise_capacitance : 0.003468589;
     fall_capacitance : 0.003397353;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023631, 0.0023987, 0.00246, 0.0025275, 0.0026313, 0.0027628, 0.0029259, 0.0030131, 0.003056, 0.0030845");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002382, 0.0024287, 0.0024835, 0.0025255, 0.0025691, 0.002607, 0.0026471, 0.0026895, 0.0027333, 0.002781");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0026513, 0.002961, 0.0036394, 0.0039512, 0.0043649, 0.004693, 0.005003, 0.0048879, 0.0048179, 0.004771");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0025276, 0.002604, 0.0028549, 0.003263, 0.0039697, 0.0044673, 0.0050159, 0.0050029, 0.004951, 0.0048879");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0074582, 0.0069047, 0.0057338, 0.0050974, 0.0042174, 0.003396, 0.0025229, 0.0024773, 0.0024745, 0.002473");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0072401, 0.007009, 0.0064956, 0.0057787, 0.0046097, 0.0037687, 0.0028464, 0.0027617, 0.0027321, 0.00271");
+      }
+    }
   }
   latch (IQ, IQN) {
     clear : "!RESET_B";

@@ -206,6 +206,32 @@ cell (sg13g2_nand2_1) {
     rise_capacitance : 0.003748981;
     fall_capacitance : 0.003748948;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023423, 0.0024819, 0.0026463, 0.0027442, 0.0028273, 0.0028881, 0.0029438, 0.0029958, 0.0030442, 0.0030917");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002202, 0.002366, 0.0025581, 0.0026716, 0.0027718, 0.0028531, 0.0029408, 0.003041, 0.0031538, 0.0032817");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024821, 0.0027185, 0.0033741, 0.0044905, 0.0058978, 0.005921, 0.0058422, 0.0057629, 0.0056865, 0.0056099");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0028106, 0.0031169, 0.0040013, 0.0052817, 0.0059715, 0.0058759, 0.0057401, 0.0055786, 0.0053938, 0.0051823");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0091655, 0.0084618, 0.0070671, 0.0051476, 0.0028286, 0.0026414, 0.0026196, 0.0026079, 0.0026014, 0.0025975");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0090242, 0.0081547, 0.0063481, 0.0041434, 0.0028578, 0.0027975, 0.0027815, 0.0027725, 0.0027675, 0.0027645");
+      }
+    }
   }
   pin (B) {
     direction : input;
@@ -213,5 +239,31 @@ cell (sg13g2_nand2_1) {
     rise_capacitance : 0.00369352;
     fall_capacitance : 0.003622035;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002468, 0.0025374, 0.0026312, 0.0027092, 0.0028178, 0.002952, 0.0031262, 0.0032439, 0.0032868, 0.0033154");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024479, 0.0025156, 0.0026069, 0.0026724, 0.0027377, 0.0027934, 0.0028525, 0.0029169, 0.0029873, 0.0030679");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002751, 0.0030508, 0.0037408, 0.0044819, 0.0056113, 0.0056473, 0.0053652, 0.0051719, 0.0051021, 0.0050548");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002693, 0.0028635, 0.0033822, 0.0042147, 0.0052889, 0.0053737, 0.0053216, 0.0052411, 0.0051436, 0.005026");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0081707, 0.0075474, 0.0062779, 0.0049716, 0.0030054, 0.0026159, 0.0026031, 0.002598, 0.0025953, 0.0025936");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0079508, 0.0075258, 0.0065196, 0.0051074, 0.0033332, 0.003067, 0.0029983, 0.0029591, 0.0029313, 0.0029091");
+      }
+    }
   }
 }

@@ -214,6 +214,32 @@ cell (sg13g2_nor2_1) {
     rise_capacitance : 0.003604403;
     fall_capacitance : 0.003680507;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0025185, 0.0025813, 0.0026785, 0.0027555, 0.0028296, 0.002889, 0.002947, 0.0030036, 0.0030583, 0.0031139");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0024212, 0.002478, 0.002549, 0.0026174, 0.0027254, 0.0028663, 0.0030472, 0.0031709, 0.0032201, 0.0032583");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0027117, 0.0029062, 0.0034288, 0.0042523, 0.0052112, 0.0052341, 0.0051873, 0.0051225, 0.0050533, 0.0049791");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.002716, 0.0029545, 0.0035746, 0.0042286, 0.0052359, 0.0055886, 0.0053343, 0.0051343, 0.0050555, 0.0049932");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0076578, 0.0072092, 0.0061824, 0.0047553, 0.0031324, 0.0029501, 0.0028759, 0.0028332, 0.0028032, 0.002779");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0082757, 0.0077757, 0.0066681, 0.0055162, 0.0037348, 0.0028534, 0.0027825, 0.0027729, 0.0027677, 0.0027646");
+      }
+    }
   }
   pin (B) {
     direction : input;
@@ -221,5 +247,31 @@ cell (sg13g2_nor2_1) {
     rise_capacitance : 0.003749016;
     fall_capacitance : 0.003748795;
     max_transition : 2.5074;
+    receiver_capacitance () {
+      receiver_capacitance1_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0020919, 0.0022709, 0.0025404, 0.0027155, 0.0028559, 0.0029553, 0.0030477, 0.0031393, 0.0032331, 0.0033347");
+      }
+      receiver_capacitance1_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0022486, 0.0023947, 0.0025409, 0.0026237, 0.002695, 0.0027499, 0.0028041, 0.0028601, 0.0029181, 0.0029809");
+      }
+      receiver_capacitance2_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0028539, 0.0033251, 0.0043445, 0.0057212, 0.0059794, 0.005827, 0.0056794, 0.0055301, 0.0053759, 0.0052077");
+      }
+      receiver_capacitance2_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0023266, 0.0025021, 0.0030726, 0.0040644, 0.0056302, 0.0059885, 0.0059396, 0.0058632, 0.0057759, 0.0056767");
+      }
+      receiver_capacitance3_rise (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0092342, 0.0080802, 0.0058774, 0.0033743, 0.0026356, 0.0026152, 0.0026047, 0.002599, 0.0025958, 0.0025939");
+      }
+      receiver_capacitance3_fall (receiver_template_10) {
+        index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.6, 2.5074");
+        values ("0.0096331, 0.0090043, 0.0077827, 0.0060882, 0.0035604, 0.0028854, 0.0028229, 0.0027971, 0.0027828, 0.0027743");
+      }
+    }
   }
 }

@@ -2,11 +2,13 @@
 
 from .. import kit
 from ..liberty import read_library
+from . import ccs_grid
+from .currents import CurrentBench
 from .grid import refine
 from .measure import Thresholds
 from .model import ArcModel, CellModel, PinModel
 from .plan import PlanError, capacitance_states, input_pins, plan_arc
-from .simulate import CellBench, CharacteriseError
+from .simulate import RECEIVER_SLEWS, CellBench, CharacteriseError
 
 DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_dlhq_1",
                  "sg13g2_dfrbp_2", "sg13g2_dllrq_1"]
@@ -35,6 +37,16 @@ def _start_grid(arc, header):
     return slews, loads
 
 
+def reach(axis, other):
+    """An axis with the ends of another added where they lie beyond it."""
+    axis = list(axis)
+    if other[0] < axis[0]:
+        axis.insert(0, other[0])
+    if other[-1] > axis[-1]:
+        axis.append(other[-1])
+    return axis
+
+
 def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, log=print):
     """Measure the delay arcs and pin capacitances of one kit cell."""
     header = kit_library.header
@@ -51,14 +63,30 @@ def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, l
             continue
         plan = plan_arc(cell, arc)
         slews, loads = _start_grid(arc, header)
+
+        # an arc with CCS vectors has tables out to the vectors' end points, so that each vector
+        # can be held to them; an end inside the kit's axis adds nothing, because a point a
+        # fraction of a picosecond from another turns the lookup's end slope into noise
+        grid = ccs_grid.grid(cell_name, arc.pin, arc.related_pin, arc.timing_type, corner_name)
+        if grid is not None:
+            slews = reach(slews, grid[0])
+            loads = reach(loads, grid[1])
         log(f"{cell_name} {plan.key}: start {len(slews)} x {len(loads)}")
         refined = refine(lambda points: bench.delay_points(plan, points), slews, loads,
                          plan.tables, log=lambda text: log(f"  {text}"))
-        arcs.append(ArcModel(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
-                             refined.slews, refined.loads, refined.values,
-                             simulated_points=len(refined.simulated),
-                             worst_ratio=refined.worst_ratio, worst_at=refined.worst_at,
-                             capped=refined.capped))
+        model = ArcModel(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
+                         refined.slews, refined.loads, refined.values,
+                         simulated_points=len(refined.simulated),
+                         worst_ratio=refined.worst_ratio, worst_at=refined.worst_at,
+                         capped=refined.capped)
+
+        # CCS vectors of the arcs that a stage bench or ring times, on their own grid
+        if grid is not None:
+            if header.current_unit is None:
+                raise CharacteriseError(f"{kit_library.path}: no current_unit for the CCS vectors")
+            log(f"{cell_name} {plan.key}: CCS {len(grid[0])} x {len(grid[1])}")
+            model.currents = CurrentBench(bench, plan).family(*grid, header)
+        arcs.append(model)
 
     # pins with charge-over-swing capacitance
     outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]
@@ -69,6 +97,8 @@ def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, l
             rise, fall = bench.capacitance(name, capacitance_states(cell, name), outputs[0])
             model.rise_capacitance, model.fall_capacitance = rise, fall
             model.capacitance = max(rise, fall)
+            receivers = bench.receivers(name, capacitance_states(cell, name), outputs[0])
+            model.receivers = {rising: (RECEIVER_SLEWS, parts) for rising, (_, parts) in receivers.items()}
             slews = [max(arc.slews) for arc in arcs if arc.related_pin == name]
             model.max_transition = max(slews) if slews else None
         else:

@@ -1,5 +1,6 @@
 """Threshold crossings, delay, slew and charge."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -39,6 +40,25 @@ class Thresholds:
     def ramp_duration(self, slew, rising):
         """Full duration of a straight ramp whose table slew is `slew`."""
         return slew * self.slew_derate / self.slew_span(rising)
+
+
+@dataclass(frozen=True)
+class Levels:
+    """Output levels of one edge as shares of the swing from the rail it leaves."""
+    lower: float
+    middle: float
+    upper: float
+
+    @property
+    def step_span(self):
+        """Time between the slew levels of a step into one RC, in time constants."""
+        return math.log((1 - self.lower) / (1 - self.upper))
+
+
+def output_levels(thresholds, rising):
+    if rising:
+        return Levels(thresholds.slew_lower_rise, thresholds.output_rise, thresholds.slew_upper_rise)
+    return Levels(1 - thresholds.slew_upper_fall, 1 - thresholds.output_fall, 1 - thresholds.slew_lower_fall)
 
 
 def crossing(time, voltage, level, rising, after=None):
@@ -109,3 +129,34 @@ def charge(time, current, start=None, stop=None):
     window_current = np.concatenate(([np.interp(low, time, current)], current[inside],
                                      [np.interp(high, time, current)]))
     return float(np.trapezoid(window_current, window_time))
+
+
+# edge progress at which a receiver switches from its first to its second and third part
+RECEIVER_SWITCHES = (0.5, 0.8)
+
+
+def receiver_parts(time, current, start, duration, rising, vdd, switches=RECEIVER_SWITCHES):
+    """Capacitances of an input pin over three spans of its own edge's progress.
+
+    The pin is driven by an ideal ramp from start over duration, and current is
+    the current of the ramp's source, so charge flows out of it on a rising edge
+    and into it on a falling one. Progress runs from 0 to 1 whichever way the
+    edge moves. The first part is the charge up to the first switch over its share
+    of the swing, the second the charge between the switches, and the third all
+    that follows to the end of the waveform, settling included.
+    """
+    if not duration > 0:
+        raise MeasureError(f"ramp duration {duration!r} s is not positive")
+    first, second = switches
+    if not 0 < first < second < 1:
+        raise MeasureError(f"progress switches {switches} do not lie in order inside the edge")
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[-1] <= start + duration:
+        raise MeasureError("the waveform ends before the ramp does")
+    flowing = -1.0 if rising else 1.0
+    bounds = (start, start + first * duration, start + second * duration, time[-1])
+    spans = (first, second - first, 1 - second)
+    parts = []
+    for (low, high), span in zip(zip(bounds[:-1], bounds[1:]), spans):
+        parts.append(flowing * charge(time, current, low, high) / (span * vdd))
+    return tuple(parts)

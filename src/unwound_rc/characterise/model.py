@@ -16,6 +16,8 @@ class ArcModel:
     worst_ratio: float = 0.0
     worst_at: str = ""
     capped: bool = False
+    # CCS vectors of each output edge (True for rising), on a full grid of slews by loads
+    currents: dict = field(default_factory=dict)
 
     @property
     def key(self):
@@ -37,6 +39,8 @@ class PinModel:
     fall_capacitance: float = None
     max_capacitance: float = None
     max_transition: float = None     # seconds
+    # three-part receiver of each input edge (True for rising): slews and one (C1, C2, C3) per slew
+    receivers: dict = field(default_factory=dict)
 
 
 @dataclass

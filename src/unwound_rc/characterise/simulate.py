@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .. import kit
 from ..spice import Job, render
-from .measure import MeasureError, charge, delay_and_slew
+from .measure import RECEIVER_SWITCHES, MeasureError, charge, delay_and_slew, receiver_parts
 
 # fixed slew of the edges that set up a state before the measured one
 SETUP_SLEW = 20e-12
@@ -15,6 +15,10 @@ SETTLE_TIME = 2e-9
 SETTLE_RESISTANCE = 40e3
 CAPACITANCE_SLEW = 50e-12
 CAPACITANCE_LOAD = 1e-15
+# receiver tables: slews from 10 ps to past 1.4 times the slowest sink of any bench or ring,
+# with the pin capacitance's slew among them, and every output unloaded
+RECEIVER_SLEWS = (10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 350e-12, 600e-12, 1.0e-9, 1.6e-9, 2.5074e-9)
+RECEIVER_LOAD = 0.0
 RUNS_PER_DECK = 24
 RELTOL = "1e-5"
 SUPPLY_PORTS = ("VDD", "VSS")
@@ -222,3 +226,56 @@ class CellBench:
             except MeasureError as error:
                 raise CharacteriseError(f"{deck}.sp: capacitance of {pin}: {error}")
         return largest_capacitance(entries)
+
+    # receiver tables
+
+    def receivers(self, pin, states, load_pin, slews=RECEIVER_SLEWS):
+        """Three-part receiver capacitances of an input at each slew, for each edge of the pin.
+
+        Every side state is run, and each edge keeps the state whose whole-swing
+        charge at the pin capacitance's slew is the largest, as the pin
+        capacitance does. The result maps rising to (state, parts), with one
+        (C1, C2, C3) per slew.
+        """
+        if CAPACITANCE_SLEW not in slews:
+            raise CharacteriseError(f"receiver slews {slews} do not hold the capacitance slew {CAPACITANCE_SLEW}")
+        vdd = self.corner.vdd
+        runs, index = [], []
+        for state in states:
+            for rising in (True, False):
+                for slew in slews:
+                    start_level = 0 if rising else 1
+                    ramp = self.thresholds.ramp_duration(slew, rising)
+                    waves = {name: [(0.0, level * vdd)] for name, level in dict(state).items()}
+                    waves[pin] = [(0.0, start_level * vdd), (START, start_level * vdd),
+                                  (START + ramp, (1 - start_level) * vdd)]
+                    stop = START + ramp + SETTLE_TIME
+                    runs.append((waves, RECEIVER_LOAD, stop, f"v({pin.lower()}) i(v{pin.lower()})"))
+                    index.append((tuple(state), rising, slew, ramp))
+        tables = self.run_waves(f"receiver_{pin}", runs, load_pin.lower())
+
+        found = {}
+        for (state, rising, slew, ramp), (deck, data) in zip(index, tables):
+            try:
+                parts = receiver_parts(data[:, 0], data[:, 2], START, ramp, rising, vdd)
+            except MeasureError as error:
+                raise CharacteriseError(f"{deck}.sp: receiver of {pin} at {slew * 1e12:g} ps: {error}")
+            if not all(part > 0 for part in parts):
+                raise CharacteriseError(f"{deck}.sp: receiver of {pin} at {slew * 1e12:g} ps "
+                                        f"{'rising' if rising else 'falling'} has a part that is not positive: "
+                                        f"{', '.join(f'{part * 1e15:.4g} fF' for part in parts)}")
+            found.setdefault(rising, {}).setdefault(state, []).append(parts)
+
+        # keep the state of the largest whole-swing charge at the capacitance slew
+        where = list(slews).index(CAPACITANCE_SLEW)
+        chosen = {}
+        for rising, by_state in found.items():
+            state = max(by_state, key=lambda key: whole_swing(by_state[key][where]))
+            chosen[rising] = (state, by_state[state])
+        return chosen
+
+
+def whole_swing(parts, switches=RECEIVER_SWITCHES):
+    """Whole-swing capacitance from the three receiver parts, each weighted by its span."""
+    first, second = switches
+    return first * parts[0] + (second - first) * parts[1] + (1 - second) * parts[2]

@@ -16,6 +16,9 @@ TABLE_NAMES = (
     "cell_rise", "cell_fall", "rise_transition", "fall_transition",
     "rise_constraint", "fall_constraint",
 )
+CURRENT_NAMES = ("output_current_rise", "output_current_fall")
+RECEIVER_NAMES = tuple(f"receiver_capacitance{part}_{edge}" for part in (1, 2, 3) for edge in ("rise", "fall"))
+CURRENT_VARIABLES = ["input_net_transition", "total_output_net_capacitance", "time"]
 
 HEADER_NUMBERS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -52,6 +55,7 @@ class Header:
     nom_voltage: float
     nom_temperature: float
     nom_process: float
+    current_unit: float | None = None
 
 
 @dataclass
@@ -73,6 +77,29 @@ class Pin:
     max_transition: float | None
     clock: bool
     raw: object = field(default=None, repr=False)
+    # receiver_capacitance1_rise and so on, one table of input slew each
+    receivers: dict = field(default_factory=dict)
+
+
+@dataclass
+class CurrentVector:
+    """One CCS vector in the library's units: output current after a ramp into one load."""
+    slew: float
+    load: float
+    reference_time: float
+    times: np.ndarray
+    values: np.ndarray
+
+
+@dataclass
+class CurrentFamily:
+    """The vectors of one output edge, on a full grid of slews by loads."""
+    slews: np.ndarray
+    loads: np.ndarray
+    vectors: list
+
+    def vector(self, slew_index, load_index):
+        return self.vectors[slew_index * len(self.loads) + load_index]
 
 
 @dataclass
@@ -84,6 +111,8 @@ class TimingArc:
     when: str | None
     tables: dict
     raw: object = field(default=None, repr=False)
+    # output_current_rise and output_current_fall
+    currents: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -217,11 +246,13 @@ def _header(outline, path):
 
     # convert the units
     capacitance = need("capacitive_load_unit").replace(",", "")
+    current = attributes.get("current_unit")
     return Header(
         time_unit=_unit(need("time_unit"), "s", "time_unit", place("time_unit")),
         capacitance_unit=_unit(capacitance, "f", "capacitive_load_unit",
                                place("capacitive_load_unit")),
         voltage_unit=_unit(need("voltage_unit"), "v", "voltage_unit", place("voltage_unit")),
+        current_unit=None if current is None else _unit(current, "a", "current_unit", place("current_unit")),
         **numbers,
     )
 
@@ -258,6 +289,8 @@ def _cell(group, templates, path, lines):
             pin_name = _text(argument)
             where = f"{_place(path, lines.get(('pin', name, pin_name)))}: cell {name} pin {pin_name}"
             pin = _pin(pin_group, pin_name, where)
+            for receiver in pin_group.get_groups("receiver_capacitance"):
+                pin.receivers.update(_receivers(receiver, templates, where))
             pins[pin.name] = pin
             for timing in pin_group.get_groups("timing"):
                 arcs.extend(_arcs(timing, pin.name, templates, where))
@@ -295,10 +328,15 @@ def _arcs(timing, pin, templates, where):
 
     # read the tables once for all related pins
     tables = {}
+    currents = {}
     for group in timing.groups:
+        label = f"{where} {timing_type} arc from {related} {group.group_name}"
         if group.group_name in TABLE_NAMES:
-            label = f"{where} {timing_type} arc from {related} {group.group_name}"
             tables[group.group_name] = _table(group, templates, label)
+        elif group.group_name in CURRENT_NAMES:
+            if group.group_name in currents:
+                raise LibertyError(f"{label}: given twice")
+            currents[group.group_name] = _current_family(group, templates, label)
 
     return [
         TimingArc(
@@ -309,9 +347,101 @@ def _arcs(timing, pin, templates, where):
             when=_optional_text(timing, "when"),
             tables=dict(tables),
             raw=timing,
+            currents=dict(currents),
         )
         for related_pin in related.split()
     ]
+
+
+def _receivers(group, templates, where):
+    """The receiver tables of a pin: one table of input slew each, with no value below zero."""
+    found = {}
+    for table_group in group.groups:
+        label = f"{where} {table_group.group_name}"
+        if table_group.group_name not in RECEIVER_NAMES:
+            raise LibertyError(f"{label}: not a receiver table")
+        if table_group.group_name in found:
+            raise LibertyError(f"{label}: given twice")
+        table = _table(table_group, templates, label)
+        if table.variables != ["input_net_transition"]:
+            raise LibertyError(f"{label}: indexed by {', '.join(table.variables)}, not input_net_transition alone")
+        if np.any(table.values < 0):
+            raise LibertyError(f"{label}: a capacitance below zero")
+        found[table_group.group_name] = table
+    return found
+
+
+def _current_family(group, templates, label):
+    """The CCS vectors of one output edge, refused unless they form a full grid of at least 2 x 2."""
+    vectors = []
+    # current flows out of the cell on a rising edge and into it on a falling one
+    sign = 1.0 if group.group_name.endswith("rise") else -1.0
+    for number, vector_group in enumerate(group.get_groups("vector"), 1):
+        vector = _current_vector(vector_group, templates, f"{label} vector {number}")
+        charge = float(np.sum((vector.values[1:] + vector.values[:-1]) * np.diff(vector.times)))
+        if not sign * charge > 0:
+            raise LibertyError(f"{label} vector {number}: its current carries charge the wrong way for the edge")
+        vectors.append(vector)
+    if not vectors:
+        raise LibertyError(f"{label}: no vector")
+    slews = np.unique([vector.slew for vector in vectors])
+    loads = np.unique([vector.load for vector in vectors])
+    if len(slews) < 2 or len(loads) < 2:
+        raise LibertyError(f"{label}: a grid of {len(slews)} slews by {len(loads)} loads is one point wide")
+    by_point = {}
+    for vector in vectors:
+        point = (vector.slew, vector.load)
+        if point in by_point:
+            raise LibertyError(f"{label}: two vectors at slew {vector.slew:g} and load {vector.load:g}")
+        by_point[point] = vector
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in by_point]
+    if missing:
+        raise LibertyError(f"{label}: no vector at slew {missing[0][0]:g} and load {missing[0][1]:g}, "
+                           f"so the {len(slews)} x {len(loads)} grid is not full")
+    for slew in slews:
+        times = {by_point[(slew, load)].reference_time for load in loads}
+        if len(times) != 1:
+            raise LibertyError(f"{label}: vectors at slew {slew:g} have {len(times)} reference times")
+    ordered = [by_point[(slew, load)] for slew in slews for load in loads]
+    return CurrentFamily(slews, loads, ordered)
+
+
+def _current_vector(group, templates, label):
+    template_name = _text(group.args[0]) if group.args else ""
+    template = templates.get(template_name)
+    if template is None:
+        raise LibertyError(f"{label}: no template {template_name!r}")
+    if template.variables != CURRENT_VARIABLES:
+        raise LibertyError(f"{label}: template {template_name} has variables {', '.join(template.variables)}, "
+                           f"not {', '.join(CURRENT_VARIABLES)}")
+    for key in ("reference_time", "index_1", "index_2", "index_3", "values"):
+        if key not in group:
+            raise LibertyError(f"{label}: no {key}")
+    try:
+        reference = float(_text(_first(group, "reference_time")))
+    except ValueError:
+        raise LibertyError(f"{label}: reference_time is not a number") from None
+    slews = _flat(_first(group, "index_1"))
+    loads = _flat(_first(group, "index_2"))
+    if len(slews) != 1 or len(loads) != 1:
+        raise LibertyError(f"{label}: index_1 and index_2 must hold one value each, not {len(slews)} and {len(loads)}")
+    try:
+        times = np.array(_flat(_first(group, "index_3")))
+        values = np.array(_flat(_first(group, "values")))
+    except LibertyError as error:
+        raise LibertyError(f"{label}: {error}") from None
+    if len(times) < 2:
+        raise LibertyError(f"{label}: index_3 holds {len(times)} time")
+    if len(values) != len(times):
+        raise LibertyError(f"{label}: {len(values)} values for {len(times)} times in index_3")
+    numbers = np.concatenate(([reference, slews[0], loads[0]], times, values))
+    if not np.all(np.isfinite(numbers)):
+        raise LibertyError(f"{label}: a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise LibertyError(f"{label}: index_3 times do not increase")
+    if not (slews[0] > 0 and loads[0] > 0):
+        raise LibertyError(f"{label}: slew {slews[0]:g} or load {loads[0]:g} is not positive")
+    return CurrentVector(slews[0], loads[0], reference, times, values)
 
 
 def _table(group, templates, label):

@@ -18,6 +18,14 @@ QUOTED = {"time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit"
 DELAY_TEMPLATE = "delay_template_{slews}x{loads}"
 _TEMPLATE_USE = re.compile(r"\((delay_template_\d+x\d+)\) \{\s*index_1 \(\"([^\"]*)\"\);\s*"
                            r"index_2 \(\"([^\"]*)\"\);")
+RECEIVER_TEMPLATE = "receiver_template_{slews}"
+_RECEIVER_USE = re.compile(r"\((receiver_template_\d+)\) \{\s*index_1 \(\"([^\"]*)\"\);")
+CURRENT_TEMPLATE = "ccs_template"
+# Liberty has no group for the third part of a receiver, so the library defines one
+THIRD_PARTS = ("receiver_capacitance3_rise", "receiver_capacitance3_fall")
+# receiver capacitances and currents to five significant digits, CCS times to 1e-5 of the time unit
+MEASURED_DIGITS = 5
+TIME_DECIMALS = 5
 FRAGMENT_TITLE = "/* written by unwound-rc characterise: {cell} at {corner} */"
 
 
@@ -47,7 +55,50 @@ def _table(name, arc, values, time_unit, capacitance_unit, indent):
     return lines
 
 
-def write_fragment(model, path, time_unit, capacitance_unit):
+def _measured(value):
+    return f"{value:.{MEASURED_DIGITS}g}"
+
+
+def _time(value, time_unit):
+    return f"{value / time_unit:.{TIME_DECIMALS}f}"
+
+
+def _receiver_group(pin, time_unit, capacitance_unit, indent):
+    pad = " " * indent
+    lines = [f"{pad}receiver_capacitance () {{"]
+    for part in range(3):
+        for rising in (True, False):
+            if rising not in pin.receivers:
+                raise WriterError(f"pin {pin.name}: no {'rising' if rising else 'falling'} receiver")
+            slews, parts = pin.receivers[rising]
+            name = f"receiver_capacitance{part + 1}_{'rise' if rising else 'fall'}"
+            template = RECEIVER_TEMPLATE.format(slews=len(slews))
+            lines += [f"{pad}  {name} ({template}) {{",
+                      f"{pad}    index_1 ({_index(slews, time_unit)});",
+                      f'{pad}    values ("' + ", ".join(_measured(value[part] / capacitance_unit)
+                                                     for value in parts) + '");',
+                      f"{pad}  }}"]
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _current_group(rising, vectors, time_unit, capacitance_unit, current_unit, indent):
+    pad = " " * indent
+    lines = [f"{pad}output_current_{'rise' if rising else 'fall'} () {{"]
+    for vector in vectors:
+        lines += [f"{pad}  vector ({CURRENT_TEMPLATE}) {{",
+                  f"{pad}    reference_time : {_time(vector.reference_time, time_unit)};",
+                  f'{pad}    index_1 ("{_number(vector.slew / time_unit)}");',
+                  f'{pad}    index_2 ("{_number(vector.load / capacitance_unit)}");',
+                  f'{pad}    index_3 ("' + ", ".join(_time(value, time_unit) for value in vector.times) + '");',
+                  f'{pad}    values ("' + ", ".join(_measured(value / current_unit) for value in vector.currents)
+                  + '");',
+                  f"{pad}  }}"]
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def write_fragment(model, path, time_unit, capacitance_unit, current_unit=None):
     """Write a cell's groups alone, to be merged into a corner library."""
     lines = [FRAGMENT_TITLE.format(cell=model.name, corner=model.corner),
              f"cell ({model.name}) {{",
@@ -65,6 +116,8 @@ def write_fragment(model, path, time_unit, capacitance_unit):
                 lines.append(f"    {attribute} : {_number(value / capacitance_unit)};")
         if pin.max_transition is not None:
             lines.append(f"    max_transition : {_number(pin.max_transition / time_unit)};")
+        if pin.receivers:
+            lines += _receiver_group(pin, time_unit, capacitance_unit, 4)
         for arc in model.arcs:
             if arc.pin != pin.name:
                 continue
@@ -76,6 +129,12 @@ def write_fragment(model, path, time_unit, capacitance_unit):
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if name in arc.tables:
                     lines += _table(name, arc, arc.tables[name], time_unit, capacitance_unit, 6)
+            for rising in (True, False):
+                if rising in arc.currents:
+                    if current_unit is None:
+                        raise WriterError(f"{model.name} {arc.key}: CCS vectors need the library's current unit")
+                    lines += _current_group(rising, arc.currents[rising], time_unit, capacitance_unit,
+                                            current_unit, 6)
             lines.append("    }")
         lines.append("  }")
     for group in model.state_groups:
@@ -123,6 +182,9 @@ def merge_library(library_name, kit_library, fragments, path):
         lines.append(f"    {key} : {conditions[key]};")
     lines += ["  }", f"  default_operating_conditions : {conditions_name};"]
 
+    # supplies by name, which OpenSTA's prima looks up for the swing
+    lines += [f"  voltage_map (VDD, {conditions['voltage']});", "  voltage_map (VSS, 0.0);"]
+
     texts = []
     for fragment in fragments:
         fragment = Path(fragment)
@@ -144,6 +206,27 @@ def merge_library(library_name, kit_library, fragments, path):
                   "    variable_2 : total_output_net_capacitance;",
                   f'    index_1 ("{slews}");',
                   f'    index_2 ("{loads}");',
+                  "  }"]
+
+    # receiver templates and the group of each third part
+    receivers = {}
+    for text in texts:
+        for name, slews in _RECEIVER_USE.findall(text):
+            receivers.setdefault(name, slews)
+    if receivers:
+        lines += [f"  define_group ({name}, receiver_capacitance);" for name in THIRD_PARTS]
+    for name, slews in sorted(receivers.items()):
+        lines += [f"  lu_table_template ({name}) {{",
+                  "    variable_1 : input_net_transition;",
+                  f'    index_1 ("{slews}");',
+                  "  }"]
+
+    # one template for every CCS vector, which carries its own indices
+    if any(f"vector ({CURRENT_TEMPLATE})" in text for text in texts):
+        lines += [f"  output_current_template ({CURRENT_TEMPLATE}) {{",
+                  "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  "    variable_3 : time;",
                   "  }"]
 
     for text in texts:

@@ -31,6 +31,8 @@ The library holds sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, the
 
 The characteriser reads the header, thresholds and arc list from the kit's Liberty of the same corner, and measures every table in ngspice with the corner's models. Grids start from the kit template's points. The midpoint of every interval on both axes, and the centre of every grid cell, is simulated, and an interval is split where bilinear interpolation misses the simulated value by more than 1% or 0.5 ps, whichever is larger, up to 25 points an axis. The method is described in `doc/characterisation.rst`.
 
+The arcs that a stage bench or ring times, sg13g2_inv_1 A to Y and sg13g2_dlhq_1 D to Q, also carry CCS driver tables (`output_current_rise` and `output_current_fall`), and every input pin carries a three-part receiver of each edge (`receiver_capacitance1_*`, `receiver_capacitance2_*` and a `define_group` table `receiver_capacitance3_*`). The header holds `voltage_map (VDD, ...)` and `voltage_map (VSS, 0.0)`, which OpenSTA's `prima` needs. The CCS grid of each arc and corner is chosen by a study that simulates a dense family and drops load columns and slew rows while every dropped point is still rebuilt within half the stage bound (`python -m unwound_rc.characterise.ccs_study run`, then `write`, which writes `src/unwound_rc/characterise/ccs_grid.py`).
+
 ## The pending list
 
 `signoff/pending` holds one row for each item that is not met or not built yet. A row is a key and a reason, separated by spaces.
@@ -108,6 +110,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 | `two_bases` | Cr = WᵀCV in `prima.py`, with W from a second Arnoldi run at 2 s0 | `spec:reduction_rejected` |
 | `order_minus_one` | the chosen basis loses its last column in `prima.py` | `spec:reduction_krylov` |
 | `dq_rise_fall_swap` | the stage lookup of the sg13g2_dlhq_1 D to Q arc reads the other edge's tables in `driver.py` | `spec:stage_dlhq_1_delay` |
+| `ccs_reference_zero` | the Liberty reader takes every CCS vector's `reference_time` as zero | `tests/test_ccs_library.py`, which holds every committed vector to the NLDM tables of its arc |
 
 The other faults of the plan wait for the parts they test and stand on the pending list.
 
