@@ -176,7 +176,13 @@ either edge at a load of 1.5 fF or more misses the simulation by more than
 0.5 of the stage bound, max(5%, 2 ps). The end points of both axes are kept.
 Loads below 1.5 fF are simulated and written but not judged, because every
 stage drives at least one receiver pin, and the smallest pin capacitance of
-the library is 1.63 fF.
+the library is 1.63 fF. There the rule of interpolating in time fails: under
+a slow input the light loads reach the early progress levels at nearly the
+same time with currents that differ by their own load, and the lightest
+member of sg13g2_inv_1's family, rebuilt at its own load at 2.5 ns and
+typ_1p20V_25C, came out 5.6 ps early (80.0 against 85.6 ps). Where several
+pairs of loads bracket the present time, the rebuild takes the pair nearest
+in load order to the one it used at the level before.
 
 The grids in ``ccs_grid.py`` come from study runs on one machine with two
 workers each, while other runs shared its eight cores, so the times are

@@ -73,9 +73,9 @@ class Vector:
 
 
 def rounded(times, currents, time_unit, current_unit):
-    """Times and currents as they are written, back in SI units."""
-    times = np.round(np.asarray(times, dtype=float) / time_unit, TIME_DECIMALS) * time_unit
-    currents = np.array([float(f"{value / current_unit:.{CURRENT_DIGITS - 1}e}") for value in currents]) * current_unit
+    """Times and currents as the Liberty writer formats them, back in SI units."""
+    times = np.array([float(f"{value / time_unit:.{TIME_DECIMALS}f}") for value in times]) * time_unit
+    currents = np.array([float(f"{value / current_unit:.{CURRENT_DIGITS}g}") for value in currents]) * current_unit
     return times, currents
 
 

@@ -105,7 +105,7 @@ class CurrentBench:
             name = f"{self.bench.cell}_ccs_{self.plan.related_pin}_{self.plan.pin}_{index}"
             jobs.append(Job(name, text, [OUTPUT]))
             layouts.append(copies)
-        results = self.bench.pool.run(jobs, 1 + 3 * 2 * len(loads))
+        results = self.bench.pool.run(jobs, 1 + 3 * len(self.plan.cases) * len(loads))
         return [(job.name, copies, result[OUTPUT]) for job, copies, result in zip(jobs, layouts, results)]
 
     def extract(self, runs, header, timing=None):
