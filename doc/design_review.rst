@@ -723,6 +723,141 @@ Yosys. The rows below name what was found and what the build did about it.
        exactly; its self error over a dense family is 0.05 of the bound.
      - ``tests/test_ccs.py::test_lumped_rebuild_follows_a_family_load_and_an_rc_driver_between_them``.
 
+Review of the current-source stage
+----------------------------------
+
+After the current-source driver and the three-part receivers were built, one
+reviewer who had no part in them was given the issue's requirements and the
+plan's sections on stage delay and budgets, read ``driver.py`` and
+``stage.py``, and worked cases with the own Liberty of every corner and with
+synthetic families, with one small ngspice run. The step rule was being tuned
+while the review ran, so S1 was measured with the constants then in the
+tree. S6 to S12 were found by the helpers who wrote the tests, the error split
+and the ring runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - S1
+     - With the current step limited to 4% of the family's peak current
+       (231 uA, set by the 600 fF vectors), a light load under a slow input
+       stepped over its own onset. sg13g2_inv_1 at typ_1p20V_25C into 0.3 fF
+       and one sg13g2_dlhq_1 D receiver under a 1500 ps input gave a sink
+       slew of 224.53 ps against 202.49 ps at a fixed 0.1 ps step, 2.18 of
+       the bound. The step test at the worst bench point would not have seen
+       it.
+     - medium
+     - The current step is 10% of the present current, or of half the
+       stage's largest current where that is larger, and the onset limit is
+       taken from the peak of the two blended loads. The same cases now meet
+       the fixed step within 0.04 of the bound.
+     - ``tests/test_stage_current_spice.py``: the step rule against a fixed
+       0.1 ps step at the worst bench point, at 5 fF under 750 ps at
+       fast_1p32V_m40C, and at 0.2 and 0.3 fF under 1500 and 2200 ps.
+   * - S2
+     - The committed sg13g2_dlhq_1 family has no load between 79.1 and
+       600 fF. A lumped load with no receiver, timed at each CCS slew against
+       the arc's own NLDM tables, reads 0.38 of the bound at 200 fF and
+       0.36 at 300 fF on the falling output at typ_1p20V_25C, peaking mid-gap.
+     - medium
+     - No change. The gap is within the grid rule's share of half the bound,
+       and the bench row at 200 fF reads 0.37 against ngspice. The share is
+       named in the error budget of *Stage delay*.
+     - ``stage_dlhq_1_delay`` at every corner.
+   * - S3
+     - The integration started every node at the rail, while the progress
+       tables are built from each vector's own start, a little off the rail.
+       sg13g2_inv_1 rising at 216 ps into a lumped load equal to the 0.5 fF
+       family load reached 50% 1.66 ps early (0.70 of the bound).
+     - low
+     - Every node starts at the start progress blended from the two vectors
+       of the onset, and Ceff is the charge over the swing from there.
+     - ``tests/test_current_source.py``: the second and third family loads
+       of the own inverter, timed alone at every slew, meet their own tables
+       within 0.05 ps.
+   * - S4
+     - A sink with no capacitance of its own is eliminated into the direct
+       term, so the current source cannot add its receiver there, and the
+       stage stopped (a net of 10 fF, 100 ohm and a bare sink).
+     - low
+     - The dispatcher hands such a stage to the Thevenin driver with a note
+       naming the sink; ``time_current_source`` itself still refuses it.
+     - ``tests/test_current_source.py``.
+   * - S5
+     - A stage took about 52 ms on sg13g2_inv_1 at typ_1p20V_25C against the
+       20 ms budget.
+     - low
+     - Steps on a ladder of quarter octaves with cached propagators, modes
+       shared by the four integrations, a first pass at twice the step, and
+       Newton with the slope carried between steps. The benchmark now gives a
+       median of 22.3 ms and a worst of 34.7 ms, still over the budget.
+     - ``plan:benchmark:stage_speed`` in ``signoff/pending``.
+   * - S6
+     - The lightest family load under a slow input: its level times lie
+       close to the next load's while its current is several times smaller,
+       so a lag of a fraction of a ps draws the next load's current. The
+       0.5 fF load of sg13g2_inv_1 at typ_1p20V_25C, timed alone at 2507 ps,
+       runs 3.0 ps ahead of its own table.
+     - low
+     - None. No bench or ring load lies below 1.5 fF of total capacitance,
+       the load below which the CCS grid study judges no point.
+     - Listed miss in ``tests/test_current_source.py`` (expected to fail).
+   * - S7
+     - The three-part receiver at the plan's lookup slews misses the Miller
+       charge of the sg13g2_inv_1 A pin on the latch's rising edge into 5 fF:
+       the tables give C2 4.87 fF at 54.9 ps, the real pin draws 5.84 fF, and
+       the sink slew is 3.46 ps fast (1.42 of the bound). The row reads 0.96
+       only because the driver's own rules give +0.9 ps there.
+     - high
+     - None in this build. The split is in the error budget and the known
+       limits of *Stage delay*; a receiver rule that follows the sink's own
+       waveform is a change of the plan.
+     - ``stage_dlhq_1_slew`` at typ_1p20V_25C, which would fail if either
+       error moved.
+   * - S8
+     - The stage bench's falling output of sg13g2_dlhq_1 comes 8 ns after its
+       rising one, while each CCS vector starts from DC. The latch's falling
+       D to Q delay into 7.14 fF at 45 ps is 173.09 ps after 8 ns and
+       174.72 ps from DC, so the stage bench is 1.7 to 3.1 ps faster than the
+       CCS bench on this edge.
+     - medium
+     - None in this build; named in the known limits of *Stage delay*.
+     - The error split of *Stage delay*.
+   * - S9
+     - The first step, a 64th of the time to the onset's 1% level, ignored
+       the onset limit, so a 0.02 ps onset into 31 fF put 50% 0.051 ps late.
+     - low
+     - The first step keeps the onset limit too.
+     - ``tests/test_current_source.py::test_first_step_resolves_a_sharp_onset``.
+   * - S10
+     - A family of one slew built without the reader was timed and gave a
+       delay of NaN.
+     - low
+     - The driver refuses a family narrower than two slews by two loads.
+     - ``tests/test_current_source.py``.
+   * - S11
+     - A vector edited to carry half its load times the swing was read and
+       timed without a word.
+     - low
+     - A vector whose charge puts its first point more than 5% of the swing
+       off the rail is refused with the file and the arc. The committed
+       vectors lie within 0.7%.
+     - ``tests/test_current_source.py``.
+   * - S12
+     - With the current step taken as a share of the family's peak, the
+       sg13g2_inv_1 sink slew into 5 fF under a 750 ps input at
+       fast_1p32V_m40C was 136.2 ps against 129.9 ps at a fixed 0.1 ps step
+       (0.97 of the bound), and the bench slew read 0.82.
+     - medium
+     - As S1.
+     - ``tests/test_stage_current_spice.py``, the second step case.
+
 Found while the reduction was built
 -----------------------------------
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from pytest import approx
 
-from unwound_rc import layers, ring, ring_bench, stage_bench
+from unwound_rc import cli, layers, ring, ring_bench, stage_bench
 from unwound_rc.spice import SpiceError
 
 CORNER = "typ_1p20V_25C"
@@ -61,6 +61,26 @@ def test_slews_are_carried_round_the_loop(ring3):
         assert after.input_rising is before.result.output_rising
 
 
+def test_every_stage_is_timed_by_the_current_source(ring3):
+    kinds = [(timing.stage.name, timing.input_rising, timing.result.driver_kind) for timing in ring3.timings]
+    print("\n".join(f"{name} input {'rise' if rising else 'fall'}: {kind}" for name, rising, kind in kinds))
+    assert [kind for _, _, kind in kinds] == ["current"] * 8
+    assert ring3.drivers == {"current": 8}
+    assert not [note for note in ring3.notes if "Thevenin" in note]
+
+
+def test_ring_command_names_the_thevenin_stand_in(tmp_path, capsys):
+    # the kit's Liberty has no CCS tables, so every stage falls back and says so
+    assert cli.main(["ring", "--stages", "3", "--layer", "Metal1", "--length", "3000", "--corner", CORNER,
+                     "--liberty", "kit", "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert "driver: thevenin on 8 of 8 stage edges" in lines
+    notes = [line for line in lines if line.startswith("note: ")]
+    assert len(notes) == 4
+    assert all("so the Thevenin driver times it" in note for note in notes)
+
+
 def test_slews_that_do_not_settle_stop_the_run(monkeypatch):
     monkeypatch.setattr(ring, "MOST_TURNS", 1)
     with pytest.raises(ring.RingError, match="still moved .* after 1 turns"):
@@ -68,7 +88,9 @@ def test_slews_that_do_not_settle_stop_the_run(monkeypatch):
 
 
 def test_turn_limit_stops_with_the_slew_change_of_its_last_turn(monkeypatch):
+    # the current source settles this ring within two turns, so the bar is set below its second turn's change
     monkeypatch.setattr(ring, "MOST_TURNS", 2)
+    monkeypatch.setattr(ring, "SLEW_SETTLED", 1e-18)
     logged = []
     with pytest.raises(ring.RingError) as caught:
         ring.predict(3, "Metal1", 3000.0, CORNER, stage_bench.own_liberty(CORNER), log=logged.append)
@@ -90,7 +112,7 @@ def test_capacitance_far_out_still_gives_a_period(monkeypatch):
     monkeypatch.setattr(layers, "layer_rc", heavy)
     found = ring.predict(3, "Metal1", 3000.0, CORNER, stage_bench.own_liberty(CORNER))
     print(f"period with Metal1 capacitance times 1000: {found.period / NS:.1f} ns, "
-          f"{found.limited} Rd-limited stages")
+          f"{found.limited} Rd-limited Thevenin stages")
     assert np.isfinite(found.period) and found.period > 100 * NS
 
 

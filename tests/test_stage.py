@@ -42,7 +42,7 @@ def receivers(*sinks):
 @pytest.mark.parametrize("input_rising", [True, False])
 def test_lumped_load_gives_the_table_at_ctot(input_rising):
     arc = inverter()
-    result = stage.time_stage(arc, lumped(40 * FF), receivers("r1"), input_rising, 150 * PS)
+    result = stage.time_stage(arc, lumped(40 * FF), receivers("r1"), input_rising, 150 * PS, driver_kind="thevenin")
     pin = own("typ_1p20V_25C").library.cell("sg13g2_dlhq_1").pin("D")
     expected_total = 40 * FF + (pin.fall_capacitance if input_rising else pin.rise_capacitance) * 1e-12
     assert result.total_capacitance == approx(expected_total, rel=1e-12)
@@ -59,8 +59,8 @@ def test_lumped_load_gives_the_table_at_ctot(input_rising):
 
 def test_rise_and_fall_tables_are_not_swapped():
     arc = inverter()
-    rising_input = stage.time_stage(arc, lumped(40 * FF), receivers("r1"), True, 150 * PS)
-    falling_input = stage.time_stage(arc, lumped(40 * FF), receivers("r1"), False, 150 * PS)
+    rising_input = stage.time_stage(arc, lumped(40 * FF), receivers("r1"), True, 150 * PS, driver_kind="thevenin")
+    falling_input = stage.time_stage(arc, lumped(40 * FF), receivers("r1"), False, 150 * PS, driver_kind="thevenin")
     fall_table = arc.timing.tables["cell_fall"].lookup(input_net_transition=0.15,
                                                        total_output_net_capacitance=rising_input.ceff * 1e12)
     rise_table = arc.timing.tables["cell_rise"].lookup(input_net_transition=0.15,
@@ -116,7 +116,7 @@ def test_charge_into_a_wire_matches_the_stored_charge():
 
 
 def test_ceff_on_metal1_is_well_below_ctot():
-    result = stage.time_stage(inverter(), metal1(), receivers("r1"), False, 100 * PS)
+    result = stage.time_stage(inverter(), metal1(), receivers("r1"), False, 100 * PS, driver_kind="thevenin")
     assert 0.5 < result.ceff / result.total_capacitance < 0.8
     assert result.sinks[0].wire_delay > 100 * PS
 
@@ -124,12 +124,12 @@ def test_ceff_on_metal1_is_well_below_ctot():
 def test_ceff_that_does_not_settle_stops_with_the_net_name(monkeypatch):
     monkeypatch.setattr(stage, "MOST_ITERATIONS", 2)
     with pytest.raises(stage.StageError, match="net metal1.*did not settle"):
-        stage.time_stage(inverter(), metal1(), receivers("r1"), False, 100 * PS)
+        stage.time_stage(inverter(), metal1(), receivers("r1"), False, 100 * PS, driver_kind="thevenin")
 
 
 def test_forced_ceff_is_used_as_given():
     net = metal1()
-    result = stage.time_stage(inverter(), net, receivers("r1"), False, 100 * PS, ceff=150 * FF)
+    result = stage.time_stage(inverter(), net, receivers("r1"), False, 100 * PS, ceff=150 * FF, driver_kind="thevenin")
     assert result.ceff == 150 * FF
     assert result.iterations == 0
 
@@ -152,7 +152,7 @@ def comb_net():
 
 
 def test_every_sink_gets_its_own_delay():
-    result = stage.time_stage(inverter(), comb_net(), receivers("r1", "r2", "r3"), True, 100 * PS)
+    result = stage.time_stage(inverter(), comb_net(), receivers("r1", "r2", "r3"), True, 100 * PS, driver_kind="thevenin")
     names = [sink.pin for sink in result.sinks]
     delays = [sink.delay for sink in result.sinks]
     assert names == ["r1", "r2", "r3"]
@@ -161,28 +161,28 @@ def test_every_sink_gets_its_own_delay():
 
 
 def test_a_receiver_loads_its_own_sink():
-    light = stage.time_stage(inverter(), comb_net(), receivers("r1", "r2", "r3"), True, 100 * PS)
+    light = stage.time_stage(inverter(), comb_net(), receivers("r1", "r2", "r3"), True, 100 * PS, driver_kind="thevenin")
     heavy = [stage.Receiver("r1", *LATCH_D), stage.Receiver("r2", *LATCH_D),
              stage.Receiver("r3", "sg13g2_inv_1", "A")]
-    changed = stage.time_stage(inverter(), comb_net(), heavy, True, 100 * PS)
+    changed = stage.time_stage(inverter(), comb_net(), heavy, True, 100 * PS, driver_kind="thevenin")
     assert changed.sink("r3").receiver.cell == "sg13g2_inv_1"
     assert changed.sink("r3").delay > light.sink("r3").delay
 
 
 def test_missing_and_unknown_receivers_are_refused():
     with pytest.raises(stage.StageError, match="no receiver for sink r3"):
-        stage.time_stage(inverter(), comb_net(), receivers("r1", "r2"), True, 100 * PS)
+        stage.time_stage(inverter(), comb_net(), receivers("r1", "r2"), True, 100 * PS, driver_kind="thevenin")
     with pytest.raises(stage.StageError, match="unknown sink r9"):
-        stage.time_stage(inverter(), comb_net(), receivers("r1", "r2", "r3", "r9"), True, 100 * PS)
+        stage.time_stage(inverter(), comb_net(), receivers("r1", "r2", "r3", "r9"), True, 100 * PS, driver_kind="thevenin")
     with pytest.raises(stage.StageError, match="nokit_cell"):
         stage.time_stage(inverter(), lumped(10 * FF), [stage.Receiver("r1", "nokit_cell", "A")], True,
-                         100 * PS)
+                         100 * PS, driver_kind="thevenin")
 
 
 @pytest.mark.parametrize("slew", [0.0, -1 * PS, math.nan])
 def test_input_slew_must_be_positive(slew):
     with pytest.raises(stage.StageError, match="input slew"):
-        stage.time_stage(inverter(), lumped(10 * FF), receivers("r1"), True, slew)
+        stage.time_stage(inverter(), lumped(10 * FF), receivers("r1"), True, slew, driver_kind="thevenin")
 
 
 def test_unknown_driver_is_refused():
@@ -194,8 +194,8 @@ def test_unknown_driver_is_refused():
 
 def test_load_past_max_capacitance_is_timed_and_flagged():
     arc = synthetic_arc(lambda s, c: 0.05 + 2.0 * c, lambda s, c: 0.1 + 4.0 * c, max_capacitance=0.05)
-    below = stage.time_stage(arc, lumped(40 * FF, sinks=()), [], True, 100 * PS)
-    above = stage.time_stage(arc, lumped(60 * FF, sinks=()), [], True, 100 * PS)
+    below = stage.time_stage(arc, lumped(40 * FF, sinks=()), [], True, 100 * PS, driver_kind="thevenin")
+    above = stage.time_stage(arc, lumped(60 * FF, sinks=()), [], True, 100 * PS, driver_kind="thevenin")
     assert not below.beyond_max
     assert above.beyond_max
     assert above.cell_delay == approx((0.05 + 2.0 * 0.06) * 1e-9, rel=1e-6)
@@ -214,13 +214,13 @@ def test_reduction_failure_names_the_net(monkeypatch):
         raise prima.ReductionError(f"net {system.name}: refused")
     monkeypatch.setattr(prima, "reduce_checked", refuse)
     with pytest.raises(prima.ReductionError, match="net metal1"):
-        stage.time_stage(inverter(), metal1(), receivers("r1"), True, 100 * PS)
+        stage.time_stage(inverter(), metal1(), receivers("r1"), True, 100 * PS, driver_kind="thevenin")
 
 
 def test_ceff_is_left_within_its_tolerance():
     arc = inverter()
     net = metal1()
-    result = stage.time_stage(arc, net, receivers("r1"), False, 100 * PS)
+    result = stage.time_stage(arc, net, receivers("r1"), False, 100 * PS, driver_kind="thevenin")
     model, _ = stage.reduced_load(net, arc.liberty, receivers("r1"), result.output_rising)
     modes = modal.folded_modes(model.name, model.Gr, model.Cr, model.Br, model.D,
                                modal.Source(result.source.resistance, result.source.duration))

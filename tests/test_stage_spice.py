@@ -47,7 +47,7 @@ def test_ceff_against_the_charge_that_ngspice_delivers(metal1_run, input_rising)
     middle = arc.thresholds.output_rise if output_rising else 1 - arc.thresholds.output_fall
     spice_ceff = delivered / (middle * vdd)
 
-    result = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew)
+    result = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew, driver_kind="thevenin")
     print(f"input {'rise' if input_rising else 'fall'}: Ceff {result.ceff * 1e15:.1f} fF, "
           f"ngspice {spice_ceff * 1e15:.1f} fF, Ctot {result.total_capacitance * 1e15:.1f} fF")
     assert result.ceff == approx(spice_ceff, rel=0.05)
@@ -61,8 +61,8 @@ def test_ceff_forced_to_ctot_misses_the_stage_bound(metal1_run, input_rising):
     measured = stage_bench.spice_timing(time, waves, "p0", net, arc.thresholds, vdd, input_rising, output_rising)
     spice_delay = measured["r1"][0]
 
-    total = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew).total_capacitance
-    forced = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew, ceff=total)
+    total = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew, driver_kind="thevenin").total_capacitance
+    forced = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew, ceff=total, driver_kind="thevenin")
     ratio = stage_bench.error_ratio(forced.sinks[0].delay, spice_delay)
     edge = "rise" if input_rising else "fall"
     print(f"input {edge}: sink delay with Ceff = Ctot {forced.sinks[0].delay * 1e12:.1f} ps, "

@@ -30,6 +30,7 @@ REPEATS = 15
 STAGE_CORNER = "typ_1p20V_25C"
 STAGE_SLEW = 230e-12
 STAGE_TARGET = 1000
+STAGE_DRIVER_MS = 20.0
 
 
 def benchmark_nets():
@@ -92,25 +93,26 @@ def stage(repeats=REPEATS, log=print):
     liberty = stage_bench.own_liberty(STAGE_CORNER)
     arc = driver.select_arc(liberty, bench.cell, bench.pin, bench.related_pin)
     folder = Path("build") / "benchmark" / "stage"
-    log(f"{'load':<16} {'reduce ms':>10} {'check ms':>9} {'ceff ms':>8} {'stage ms':>9} {'ngspice ms':>11} "
-        f"{'ratio':>6}")
-    ratios = []
+    log(f"{'load':<16} {'q':>3} {'reduce ms':>10} {'check ms':>9} {'driver ms':>10} {'steps':>6} {'stage ms':>9} "
+        f"{'ngspice ms':>11} {'ratio':>6}")
+    driver_times, ratios = [], []
     for load in stage_bench.loads(bench):
         point = stage_bench.Point("p0", load, STAGE_SLEW)
-        edges = [arc.output_rising(rising) for rising in (True, False)]
 
-        # both edges, each with its own net, reduction and checks
-        def reduce_both():
-            systems = [mna.build(stage_module.loaded_net(load.net, liberty, load.receivers, rising))
-                       for rising in edges]
-            return systems, [prima.reduce(system) for system in systems]
-        reduce_ms, (systems, models) = timed(reduce_both, repeats)
-        check_ms, _ = timed(lambda: [prima.check(system, model) for system, model in zip(systems, models)],
-                            repeats)
-        ceff_ms, _ = timed(lambda: [stage_module.time_stage(arc, load.net, load.receivers, rising, STAGE_SLEW,
-                                                            model=model)
-                                    for rising, model in zip((True, False), models)], repeats)
-        stage_ms = reduce_ms + check_ms + ceff_ms
+        # the bare net, reduced once for both edges
+        reduce_ms, (system, model) = timed(lambda: (lambda built: (built, prima.reduce(built)))(mna.build(load.net)),
+                                           repeats)
+        check_ms, _ = timed(lambda: prima.check(system, model), repeats)
+
+        # each edge a stage of its own: both bracketing slews and the receiver pass
+        edges = []
+        for rising in (True, False):
+            edge_ms, result = timed(lambda: stage_module.time_current_source(arc, load.net, load.receivers, rising,
+                                                                             STAGE_SLEW, model=model), repeats)
+            edges.append((edge_ms, result.iterations))
+        driver_times += [edge_ms for edge_ms, _ in edges]
+        driver_ms = sum(edge_ms for edge_ms, _ in edges)
+        stage_ms = reduce_ms + check_ms + driver_ms
 
         # the same stage with its transistors in one ngspice run, both edges
         built = stage_bench.Circuit(bench, liberty.thresholds)
@@ -120,11 +122,14 @@ def stage(repeats=REPEATS, log=print):
         run_deck(text, folder, load.name, [stage_bench.OUTPUT], 1 + len(built.probes))
         spice_ms = 1e3 * (time.perf_counter() - start)
         ratios.append(spice_ms / stage_ms)
-        log(f"{load.name:<16} {reduce_ms:>10.2f} {check_ms:>9.2f} {ceff_ms:>8.2f} {stage_ms:>9.2f} {spice_ms:>11.0f} "
-            f"{ratios[-1]:>6.0f}")
+        log(f"{load.name:<16} {model.order:>3} {reduce_ms:>10.2f} {check_ms:>9.2f} {driver_ms:>10.2f} "
+            f"{sum(steps for _, steps in edges):>6} {stage_ms:>9.2f} {spice_ms:>11.0f} {ratios[-1]:>6.0f}")
     log("")
-    log(f"two edges a stage at {STAGE_CORNER} and {STAGE_SLEW * 1e12:g} ps; target: {STAGE_TARGET:g} times "
-        f"faster than ngspice")
+    log(f"two edges a load at {STAGE_CORNER} and {STAGE_SLEW * 1e12:g} ps with the current-source driver; "
+        f"targets: {STAGE_DRIVER_MS:g} ms a stage (one edge, both slews and the receiver pass) and "
+        f"{STAGE_TARGET:g} times faster than ngspice")
+    print(f"stage_driver_median_ms = {statistics.median(driver_times):.4g}")
+    print(f"stage_driver_worst_ms = {max(driver_times):.4g}")
     print(f"stage_speedup_median = {statistics.median(ratios):.4g}")
     print(f"stage_speedup_worst = {min(ratios):.4g}")
     return ratios

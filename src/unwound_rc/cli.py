@@ -177,9 +177,21 @@ def command_stage(arguments):
     print(f"input      {arguments.edge}, slew {arguments.slew:g} ps; output {output_edge}")
     print(f"net        {net.name}: {len(net.nodes)} nodes, {net.total_resistance():.1f} ohm, "
           f"Ctot {result.total_capacitance * 1e15:.2f} fF with pins")
-    print(f"driver     {result.driver_kind}: Ceff {result.ceff * 1e15:.2f} fF after {result.iterations} iterations, "
-          f"Rd {source.resistance:.1f} ohm{' (Rd-limited)' if result.limited else ''}, "
-          f"t0 {source.start * 1e12:.2f} ps, dt {source.duration * 1e12:.2f} ps")
+    if source is None:
+        print(f"driver     current source from the CCS tables: Ceff {result.ceff * 1e15:.2f} fF by the charge to "
+              f"the pin's delay threshold, {result.iterations} steps in four integrations")
+        for part in result.receivers:
+            print(f"receiver   {part.sink}: C1 {part.parts[0] * 1e15:.3f} fF, C2 {part.parts[1] * 1e15:.3f} fF, "
+                  f"C3 {part.parts[2] * 1e15:.3f} fF at slews {part.slews[0] * 1e12:.1f}, "
+                  f"{part.slews[1] * 1e12:.1f} ps")
+    else:
+        print(f"driver     {result.driver_kind}: Ceff {result.ceff * 1e15:.2f} fF after {result.iterations} iterations, "
+              f"Rd {source.resistance:.1f} ohm{' (Rd-limited)' if result.limited else ''}, "
+              f"t0 {source.start * 1e12:.2f} ps, dt {source.duration * 1e12:.2f} ps")
+    for note in result.notes:
+        print(f"note       {note}")
+    if result.beyond_slews:
+        print("violation  input slew outside the CCS slew axis; delays are extrapolated")
     if result.beyond_max:
         print(f"violation  Ctot above max_capacitance {arc.max_capacitance * 1e15:.1f} fF; delays are extrapolated")
     print(f"pin        {arc.timing.pin}: cell delay {result.cell_delay * 1e12:.2f} ps, "
@@ -201,7 +213,11 @@ def command_ring(arguments):
     print(ring.stage_table(found))
     print()
     print(f"{found.name} at {corner.name}: period {found.period * 1e9:.4f} ns, {found.turns} turns, "
-          f"{found.limited} Rd-limited stages, {liberty.label}")
+          f"{found.limited} Rd-limited Thevenin stages, {liberty.label}")
+    drivers = ", ".join(f"{kind} on {count} of {len(found.timings)}" for kind, count in found.drivers.items())
+    print(f"driver: {drivers} stage edges")
+    for note in found.notes:
+        print(f"note: {note}")
     for kind, path in ring.write_views(found, arguments.out).items():
         print(f"wrote {kind} {path}")
 
@@ -247,7 +263,9 @@ def main(argv=None):
     stage_command.add_argument("--slew", type=float, required=True, help="input slew in ps")
     stage_command.add_argument("--corner", default=kit.DEFAULT_CORNER)
     stage_command.add_argument("--liberty", default="own", help="own, kit or a Liberty file")
-    stage_command.add_argument("--driver", choices=stage.DRIVERS, default="thevenin")
+    stage_command.add_argument("--driver", choices=stage.DRIVERS, default="current",
+                               help="current (the CCS current source, Thevenin where an arc has no CCS tables), "
+                                    "thevenin or ramp")
     stage_command.add_argument("--wire", nargs=2, metavar=("LAYER", "UM"))
     stage_command.add_argument("--tree", nargs=3, metavar=("FANOUT", "BOX_UM", "SEED"))
     stage_command.add_argument("--tree-layers", nargs=2, default=("Metal2", "Metal3"))

@@ -5,6 +5,7 @@ CMOS gates with RC loads" (Dartu, Menezes and Pileggi): a saturated ramp behind 
 resistance, fitted so that it reproduces the arc's tables when it drives Ceff alone.
 """
 
+import bisect
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +14,7 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.special import lambertw
 
-from . import kit, modal
+from . import ccs, kit, modal
 from .characterise.measure import Levels, Thresholds, output_levels
 from .liberty import LibertyError, read_library
 
@@ -235,3 +236,247 @@ def ramp_driver(arc, output_rising, slew, ceff):
     if not duration > 0:
         raise DriverError(f"{arc.name}: table slew {table_slew * 1e12:.4g} ps is not positive")
     return Thevenin(RAMP_RESISTANCE, delay - levels.middle * duration, duration, False, ceff, delay, table_slew)
+
+
+# current-source driver
+
+CURRENT_NAMES = {True: "output_current_rise", False: "output_current_fall"}
+# a vector whose charge puts its first point further than this from the rail is refused
+START_LIMIT = 0.05
+# points of the time grid below the family's first progress level, beside the vectors' own
+EARLY_POINTS = 64
+
+
+def has_currents(arc, output_rising):
+    return CURRENT_NAMES[output_rising] in arc.timing.currents
+
+
+class SlewFamily:
+    """The progress tables of one CCS slew: for each load, the time and current at each level.
+
+    Times are after the input's delay-threshold crossing and currents are
+    positive in the edge's direction, all in SI units. Below the first level
+    the driver blends two loads' vectors at equal time (early).
+    """
+
+    def __init__(self, slew, tables, vdd):
+        tables = sorted(tables, key=lambda table: table.load)
+        self.slew = slew
+        self.vdd = vdd
+        self.loads = np.array([table.load for table in tables])
+        self.levels = ccs.LEVELS
+        self.times = np.array([table.times for table in tables])
+        self.currents = np.array([table.currents for table in tables])
+        self.peak = float(max(np.max(table.vector.sign * table.vector.currents) for table in tables))
+        self._tables = tables
+
+        # plain lists for the lookups of the integration's inner loop
+        self._levels = self.levels.tolist()
+        self._by_level_times = self.times.T.tolist()
+        self._by_level_currents = self.currents.T.tolist()
+
+    def early(self, load):
+        """The equal-time blend below the first level, for a net whose capacitance is load.
+
+        The two family loads that bracket load (the end pair outside the
+        family, held at its end) are blended at equal time with the share of
+        load between them. Returns the blend's start time, its time grid, its
+        currents there, and the fastest change of its current over each
+        interval and the two after it.
+        """
+        loads = self.loads
+        upper = int(np.clip(np.searchsorted(loads, load), 1, len(loads) - 1))
+        lower = upper - 1
+        share = float(np.clip((load - loads[lower]) / (loads[upper] - loads[lower]), 0.0, 1.0))
+        pair = (self._tables[lower], self._tables[upper])
+        start = min(table.start for table in pair)
+        end = max(float(table.times[0]) for table in pair)
+        grid = [np.linspace(start, end, EARLY_POINTS)]
+        for table in pair:
+            own = table.vector.times - table.vector.reference_time
+            grid.append(own[(own > start) & (own < end)])
+        grid = np.unique(np.concatenate(grid))
+        currents = [table.vector.sign * np.interp(grid, table.vector.times - table.vector.reference_time,
+                                                  table.vector.currents, left=0.0,
+                                                  right=float(table.vector.currents[-1]))
+                    for table in pair]
+        blend = currents[0] + share * (currents[1] - currents[0])
+        rates = np.abs(np.diff(blend)) / np.diff(grid)
+        ahead = np.concatenate((rates, [rates[-1]] * 2))
+        fastest = np.maximum.reduce([ahead[:-2], ahead[1:-1], ahead[2:]])
+        offsets = [table.vector.start_progress(self.vdd) for table in pair]
+        peaks = [float(np.max(table.currents)) for table in pair]
+        return Early(start, grid.tolist(), blend.tolist(), fastest.tolist(), lower + share,
+                     offsets[0] + share * (offsets[1] - offsets[0]), peaks[0] + share * (peaks[1] - peaks[0]))
+
+    def current(self, now, progress, position, early):
+        """Current at a time after the reference and a pin progress, and the new position among the loads.
+
+        From the first level on, each load's time and current at the progress
+        are interpolated between levels, and the current is interpolated
+        linearly in time between the loads whose times bracket the present
+        time; outside every bracket the nearest load's current is held. Below
+        the first level the early blend of the net's load gives the current at
+        the present time. Past the last level the current falls linearly to
+        zero at the far rail.
+        """
+        levels = self._levels
+        if progress < levels[0]:
+            return early.at(now), position
+        tail = 1.0
+        if progress >= levels[-1]:
+            index, share = len(levels) - 2, 1.0
+            tail = max(0.0, (1.0 - progress) / (1.0 - levels[-1]))
+        else:
+            index = bisect.bisect_right(levels, progress) - 1
+            share = (progress - levels[index]) / (levels[index + 1] - levels[index])
+        axis = _Blend(self._by_level_times[index], self._by_level_times[index + 1], share)
+        values = _Blend(self._by_level_currents[index], self._by_level_currents[index + 1], share)
+        found, position = bracketed(axis, values, now, position)
+        return found * tail, position
+
+
+@dataclass
+class Early:
+    """The equal-time blend of two family loads' currents below the first progress level.
+
+    offset is the blend of the two vectors' progress at their first point, where
+    the output starts, and peak the blend of their largest currents.
+    """
+    start: float
+    times: list
+    currents: list
+    rates: list
+    place: float
+    offset: float
+    peak: float
+
+    def at(self, now):
+        times = self.times
+        if now <= times[0] or now >= times[-1]:
+            return self.currents[0] if now <= times[0] else self.currents[-1]
+        index = bisect.bisect_right(times, now) - 1
+        share = (now - times[index]) / (times[index + 1] - times[index])
+        return self.currents[index] + share * (self.currents[index + 1] - self.currents[index])
+
+    def rate(self, now):
+        """Fastest change of the blend's current, in amperes a second, near a time."""
+        index = min(max(bisect.bisect_right(self.times, now) - 1, 0), len(self.rates) - 1)
+        return self.rates[index]
+
+
+def bracketed(axis, values, target, position):
+    """Value at target, linear between the pair of axis points that brackets it nearest to position.
+
+    The axis need not be monotonic, so several pairs can bracket the target;
+    the pair whose place (index plus share) lies nearest the position is
+    taken, the lower one on a tie. Pairs are searched outwards from the
+    position, so that the axis is read only near it. Outside every pair the
+    value of the point nearest on the axis is held. Returns the value and its
+    place.
+    """
+    count = len(axis)
+    home = min(max(int(position), 0), count - 2)
+
+    # the pair at the position, when no other can lie nearer
+    low, high = axis[home], axis[home + 1]
+    if low <= target <= high or high <= target <= low:
+        share = (target - low) / (high - low) if high != low else 0.0
+        here = home + share
+        if abs(here - position) <= max(0.0, min(position - home, home + 1 - position)):
+            return values[home] + share * (values[home + 1] - values[home]), here
+
+    best, found, place = math.inf, None, None
+    for offset in range(count):
+        pairs = (home - offset, home + offset) if offset else (home,)
+        # no pair at this offset can lie nearer than this
+        near = max(0.0, min(position - home + offset - 1, home + offset - position))
+        if near > best:
+            break
+        for index in pairs:
+            if index < 0 or index > count - 2:
+                continue
+            low, high = axis[index], axis[index + 1]
+            if low <= target <= high or high <= target <= low:
+                share = (target - low) / (high - low) if high != low else 0.0
+                here = index + share
+                distance = abs(here - position)
+                if distance < best or (distance == best and index < place):
+                    best, place = distance, here
+                    found = values[index] + share * (values[index + 1] - values[index])
+    if found is None:
+        nearest = min(range(count), key=lambda index: abs(axis[index] - target))
+        return values[nearest], float(nearest)
+    return found, place
+
+
+class _Blend:
+    """Entries of two lists blended by one share, worked out only when read."""
+    __slots__ = ("low", "high", "share")
+
+    def __init__(self, low, high, share):
+        self.low, self.high, self.share = low, high, share
+
+    def __len__(self):
+        return len(self.low)
+
+    def __getitem__(self, index):
+        low = self.low[index]
+        return low + self.share * (self.high[index] - low)
+
+
+@dataclass
+class CurrentFamily:
+    """The CCS vectors of one output edge of an arc, as progress tables for each slew."""
+    arc_name: str
+    rising: bool
+    slews: np.ndarray
+    families: list
+
+    def bracket(self, slew):
+        """The indices of the two slews that bracket a slew, the end pair outside the axis, and whether it is outside."""
+        slews = self.slews
+        upper = int(np.clip(np.searchsorted(slews, slew), 1, len(slews) - 1))
+        return upper - 1, upper, not (slews[0] <= slew <= slews[-1])
+
+
+def current_family(arc, output_rising):
+    """The arc's CCS family of one output edge, refused with the file and the arc when it cannot be used."""
+    name = CURRENT_NAMES[output_rising]
+    key = (id(arc.timing), output_rising)
+    if key in _FAMILIES and _FAMILIES[key][1] is arc.timing:
+        return _FAMILIES[key][0]
+    family = arc.timing.currents.get(name)
+    if family is None:
+        raise DriverError(f"{arc.liberty.path}: {arc.name} has no {name}")
+    header = arc.liberty.library.header
+    if header.current_unit is None:
+        raise DriverError(f"{arc.liberty.path}: {arc.name} has {name} but the header gives no current_unit")
+    vdd = header.nom_voltage * header.voltage_unit
+    if len(family.slews) < 2 or len(family.loads) < 2:
+        raise DriverError(f"{arc.liberty.path}: {arc.name} {name} has {len(family.slews)} slew(s) by "
+                          f"{len(family.loads)} load(s), and the driver needs two of each to interpolate")
+    by_slew = []
+    try:
+        for slew_index, slew in enumerate(family.slews):
+            tables = []
+            for load_index, load in enumerate(family.loads):
+                vector = family.vector(slew_index, load_index)
+                found = ccs.Vector(vector.slew * header.time_unit, vector.load * header.capacitance_unit,
+                                   output_rising, vector.reference_time * header.time_unit,
+                                   vector.times * header.time_unit, vector.values * header.current_unit)
+                start = found.start_progress(vdd)
+                if not abs(start) <= START_LIMIT:
+                    raise ccs.CcsError(f"the vector at {found.slew * 1e12:.4g} ps and {found.load * 1e15:.4g} fF "
+                                       f"carries {1 - start:.1%} of its load times the swing, so its output would "
+                                       f"start {start:+.1%} of the swing from the rail")
+                tables.append(ccs.progress_table(found, vdd))
+            by_slew.append(SlewFamily(slew * header.time_unit, tables, vdd))
+    except ccs.CcsError as error:
+        raise DriverError(f"{arc.liberty.path}: {arc.name} {name}: {error}") from None
+    found = CurrentFamily(arc.name, output_rising, np.array(family.slews) * header.time_unit, by_slew)
+    _FAMILIES[key] = (found, arc.timing)
+    return found
+
+
+_FAMILIES = {}

@@ -85,13 +85,36 @@ class Prediction:
     def limited(self):
         return sum(1 for timing in self.timings if timing.result.limited)
 
+    @property
+    def drivers(self):
+        counts = {}
+        for timing in self.timings:
+            counts[timing.result.driver_kind] = counts.get(timing.result.driver_kind, 0) + 1
+        return counts
+
+    @property
+    def notes(self):
+        """Each stage note once, after the stages that gave it."""
+        found = {}
+        for timing in self.timings:
+            for note in timing.result.notes:
+                names = found.setdefault(note, [])
+                if timing.stage.name not in names:
+                    names.append(timing.stage.name)
+        return [f"{', '.join(names)}: {note}" for note, names in found.items()]
+
 
 def ring_name(count, layer_name, length_um):
     return f"ring{count}_{layer_name.lower()}_{length_um:g}"
 
 
 def predict(count, layer_name, length_um, corner_name, liberty=None, rc_source="lef", log=None):
-    """The ring's period: every stage's rise and fall delay, with the input slews iterated round the loop."""
+    """The ring's period: every stage's rise and fall delay, with the input slews iterated round the loop.
+
+    Every stage is timed by the current-source driver on its bare net. An arc
+    without CCS tables is timed by the Thevenin driver, and its stage results
+    carry a note that says so.
+    """
     corner = kit.corner(corner_name)
     if liberty is None:
         liberty = driver.own_liberty(corner.name)
@@ -101,18 +124,25 @@ def predict(count, layer_name, length_um, corner_name, liberty=None, rc_source="
     arcs = {cell: driver.select_arc(liberty, cell, output, input_pin)
             for cell, input_pin, output in (LATCH, INVERTER)}
 
-    # reduce each net once per output edge
-    models = {}
+    # reduce each net once, bare, for both edges
+    bare = [stage.bare_model(net) for net in nets]
+    loaded = {}
 
     def timed(index, input_rising, slew):
         here, following = stages[index], stages[(index + 1) % len(stages)]
         arc = arcs[here.cell]
         receivers = [stage.Receiver(f"{following.name}:{following.input}", following.cell, following.input)]
         output_rising = arc.output_rising(input_rising)
-        key = (index, output_rising)
-        if key not in models:
-            models[key] = stage.reduced_load(nets[index], liberty, receivers, output_rising)[0]
-        return stage.time_stage(arc, nets[index], receivers, input_rising, slew, model=models[key])
+
+        # an arc without CCS tables falls back to the Thevenin driver, which needs the loaded net
+        model = None
+        if not driver.has_currents(arc, output_rising):
+            key = (index, output_rising)
+            if key not in loaded:
+                loaded[key] = stage.reduced_load(nets[index], liberty, receivers, output_rising)[0]
+            model = loaded[key]
+        return stage.time_stage(arc, nets[index], receivers, input_rising, slew, driver_kind="current",
+                                model=model, bare=bare[index])
 
     # carry each edge round the loop until the input slews settle
     slews = {(0, True): FIRST_SLEW, (0, False): FIRST_SLEW}
@@ -131,18 +161,18 @@ def predict(count, layer_name, length_um, corner_name, liberty=None, rc_source="
                 slews[key] = result.sinks[0].slew
                 input_rising = result.output_rising
         if log:
-            log(f"turn {turn}: input slews moved by {moved * 1e12:.4f} ps at most")
+            log(f"turn {turn}: input slews moved by {moved * 1e12:.4g} ps at most")
         if moved < SLEW_SETTLED:
             break
     else:
         raise RingError(f"{ring_name(count, layer_name, length_um)} at {corner.name}: input slews still moved by "
-                        f"{moved * 1e12:.3g} ps after {MOST_TURNS} turns")
+                        f"{moved * 1e12:.4g} ps after {MOST_TURNS} turns")
     return Prediction(ring_name(count, layer_name, length_um), corner.name, liberty, stages, nets, timings, turn)
 
 
 def stage_table(prediction):
     lines = [f"{'stage':<6} {'cell':<14} {'arc':<7} {'edge':<5} {'in slew ps':>10} {'Ceff fF':>8} "
-             f"{'cell ps':>9} {'wire ps':>8} {'out slew ps':>11}  Rd-limited"]
+             f"{'cell ps':>9} {'wire ps':>8} {'out slew ps':>11}  driver"]
     for timing in prediction.timings:
         result = timing.result
         pins = f"{timing.stage.input}-{timing.stage.output}"
@@ -150,7 +180,7 @@ def stage_table(prediction):
                      f"{'rise' if timing.input_rising else 'fall':<5} {timing.input_slew * 1e12:>10.2f} "
                      f"{result.ceff * 1e15:>8.2f} {result.cell_delay * 1e12:>9.2f} "
                      f"{result.sinks[0].wire_delay * 1e12:>8.2f} {timing.output_slew * 1e12:>11.2f}  "
-                     f"{'yes' if result.limited else 'no'}")
+                     f"{result.driver_kind}{', Rd-limited' if result.limited else ''}")
     return "\n".join(lines)
 
 

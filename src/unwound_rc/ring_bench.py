@@ -156,7 +156,7 @@ def post(name, folder, corner_name, vdd_text=None, log=print):
     found = prediction(case, corner.name, log=log)
     log(ring.stage_table(found))
     log(f"predicted period {found.period * 1e9:.4f} ns after {found.turns} turns, "
-        f"{found.limited} Rd-limited stages, {found.liberty.label}")
+        f"{found.limited} Rd-limited Thevenin stages, {found.liberty.label}")
     print(f"predicted_ns = {found.period * 1e9:.6g}")
 
     data = read_wrdata(Path(folder) / OUTPUT, 2)

@@ -372,6 +372,8 @@ class Row:
     ceff: float
     total: float
     limited: bool
+    thevenin_delay: float
+    thevenin_slew: float
 
     @property
     def delay_ratio(self):
@@ -380,6 +382,14 @@ class Row:
     @property
     def slew_ratio(self):
         return error_ratio(self.slew, self.spice_slew)
+
+    @property
+    def thevenin_delay_ratio(self):
+        return error_ratio(self.thevenin_delay, self.spice_delay)
+
+    @property
+    def thevenin_slew_ratio(self):
+        return error_ratio(self.thevenin_slew, self.spice_slew)
 
 
 def waveforms(data, probes):
@@ -411,22 +421,28 @@ def compare(bench, built, data, liberty, vdd):
     time, waves = waveforms(data, built.probes)
     all_points = points(bench)
     models = {}
+    bare = {}
     rows = []
     for point in all_points:
         net = point.load.net
+        if point.load.name not in bare:
+            bare[point.load.name] = stage.bare_model(net)
         for input_rising in (True, False):
             output_rising = arc.output_rising(input_rising)
             measured = spice_timing(time, waves, point.name, net, thresholds, vdd, input_rising, output_rising)
             key = (point.load.name, output_rising)
             if key not in models:
                 models[key] = stage.reduced_load(net, liberty, point.load.receivers, output_rising)[0]
-            result = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew,
-                                      model=models[key])
+            thevenin = stage.time_stage(arc, net, point.load.receivers, input_rising, point.slew, "thevenin",
+                                        model=models[key])
+            result = stage.time_current_source(arc, net, point.load.receivers, input_rising, point.slew,
+                                               model=bare[point.load.name])
             for sink in result.sinks:
                 spice_delay, spice_slew = measured[sink.pin]
+                other = thevenin.sink(sink.pin)
                 rows.append(Row(point.name, point.load.name, input_rising, sink.pin, spice_delay, spice_slew,
                                 sink.delay, sink.slew, result.cell_delay, measured[bench.pin][0], result.ceff,
-                                result.total_capacitance, result.limited))
+                                result.total_capacitance, thevenin.limited, other.delay, other.slew))
 
     # the modal form against the full net, behind the same transistor driver
     playback = []
@@ -460,21 +476,29 @@ def edge_name(rising):
 def report(bench, rows, playback, corner_name, liberty, log=print):
     log(f"{bench.name} at {corner_name}: {bench.cell} {bench.related_pin} to {bench.pin}, {liberty.label}")
     log(f"{'point':<5} {'load':<16} {'in':<4} {'sink':<4} {'ceff/ctot fF':>14} {'Rd lim':>6} "
-        f"{'cell ps':>16} {'delay ps':>18} {'ratio':>6} {'slew ps':>18} {'ratio':>6}")
+        f"{'cell ps':>16} {'delay ps':>18} {'ratio':>6} {'thev':>7} {'ratio':>6} "
+        f"{'slew ps':>18} {'ratio':>6} {'thev':>7} {'ratio':>6}")
     for row in rows:
         log(f"{row.point:<5} {row.load:<16} {'rise' if row.input_rising else 'fall':<4} {row.sink:<4} "
             f"{row.ceff * 1e15:6.1f}/{row.total * 1e15:<7.1f} {'yes' if row.limited else 'no':>6} "
             f"{row.spice_cell_delay * 1e12:7.1f} {row.cell_delay * 1e12:8.1f} "
             f"{row.spice_delay * 1e12:8.1f} {row.delay * 1e12:9.1f} {row.delay_ratio:6.3f} "
-            f"{row.spice_slew * 1e12:8.1f} {row.slew * 1e12:9.1f} {row.slew_ratio:6.3f}")
-    log("cell, delay and slew columns: ngspice, then the prediction; ratio is |error| / max(5%, 2 ps)")
+            f"{row.thevenin_delay * 1e12:7.1f} {row.thevenin_delay_ratio:6.3f} "
+            f"{row.spice_slew * 1e12:8.1f} {row.slew * 1e12:9.1f} {row.slew_ratio:6.3f} "
+            f"{row.thevenin_slew * 1e12:7.1f} {row.thevenin_slew_ratio:6.3f}")
+    log("cell, delay and slew columns: ngspice, then the current-source driver's prediction and its ratio, then "
+        "the Thevenin driver's (thev) and its ratio; a ratio is |error| / max(5%, 2 ps); ceff is the current "
+        "source's charge to the driver pin's delay threshold")
+    log(f"Thevenin driver, printed and not held to the bound: worst delay ratio "
+        f"{worst(row.thevenin_delay_ratio for row in rows):.3f}, worst slew ratio "
+        f"{worst(row.thevenin_slew_ratio for row in rows):.3f}")
     for ratio, point, pin, input_rising, kind, reduced, full in playback:
         log(f"playback {point} {pin} input {'rise' if input_rising else 'fall'} {kind}: modal {reduced * 1e12:.3f} ps, "
             f"full {full * 1e12:.3f} ps, ratio {ratio:.4f} of max(1%, 0.5 ps)")
     limited = sorted({(row.point, row.input_rising) for row in rows if row.limited})
     stages = len({(row.point, row.input_rising) for row in rows})
     named = ", ".join(f"{point} input {edge_name(rising)}" for point, rising in limited)
-    log(f"Rd-limited stages: {len(limited)} of {stages}" + (f" ({named})" if limited else ""))
+    log(f"Rd-limited Thevenin stages: {len(limited)} of {stages}" + (f" ({named})" if limited else ""))
     return {"delay": worst(row.delay_ratio for row in rows), "slew": worst(row.slew_ratio for row in rows),
             "playback": worst(entry[0] for entry in playback)}
 

@@ -1,6 +1,6 @@
 # unwound-rc
 
-unwound-rc is a delay calculator for the RC nets of the sg13g2 latch ring oscillators, and a source of early wire estimates for the blocks that follow. It characterises the ring's cells in ngspice from the IHP sg13g2 kit's own netlists and writes its own Liberty, because the kit's shipped tables disagree with ngspice on those netlists by more than the 5% stage bound. It builds the RC network of each net from per-layer R and C or from SPEF, integrates it with its own transient solver, which is held to ngspice, and reduces it to a small passive model by block Arnoldi with a congruence projection, checked before use and played back in ngspice. It times each stage with a Thevenin driver fitted to the Liberty tables and an effective capacitance found against the reduced load, and holds the result to transistor-level ngspice. It predicts the period of a ring of latches and one inverter from its stages, writes the ring's SPEF, SDF and Verilog for OpenSTA, and holds the period to the whole ring in ngspice. The list of what is not built yet is `signoff/pending`.
+unwound-rc is a delay calculator for the RC nets of the sg13g2 latch ring oscillators, and a source of early wire estimates for the blocks that follow. It characterises the ring's cells in ngspice from the IHP sg13g2 kit's own netlists and writes its own Liberty, because the kit's shipped tables disagree with ngspice on those netlists by more than the 5% stage bound. It builds the RC network of each net from per-layer R and C or from SPEF, integrates it with its own transient solver, which is held to ngspice, and reduces it to a small passive model by block Arnoldi with a congruence projection, checked before use and played back in ngspice. It times each stage with the cell's own output current from the CCS tables of its Liberty, driving the reduced net with a three-part receiver at each sink, and holds the result to transistor-level ngspice; a Thevenin driver with an effective capacitance stands in for a Liberty without CCS tables. It predicts the period of a ring of latches and one inverter from its stages, writes the ring's SPEF, SDF and Verilog for OpenSTA, and holds the period to the whole ring in ngspice. The list of what is not built yet is `signoff/pending`.
 
 ## Set-up and use
 
@@ -83,21 +83,21 @@ The `reduction` bench of `signoff` reduces a fixed sample of twelve nets (four w
 
 ## Stage delay
 
-A stage is one arc of a cell driving one net. The driver follows *Performance computation for precharacterized CMOS gates with RC loads* (Dartu, Menezes and Pileggi): a saturated ramp behind Rd, with Rd ln 2 times the delay table's slope against load and held to 0.9 slew / (ln 4 Ceff) where needed, and the ramp fitted so that it gives the table's delay and slew into Ceff alone. The source drives the reduced model of the net with each receiver's pin capacitance at its sink, and Ceff is iterated by the charge delivered up to the driver pin's 50% crossing until it moves by less than 0.1%. Each sink gets its own delay and slew, and cell and wire delay are reported apart. The own Liberty of the corner is used unless the kit's is named.
+A stage is one arc of a cell driving one net. The net is reduced once, bare, with every sink as a port. The driver is the arc's output current from the CCS tables of the own Liberty, a nonlinear current source at the driver pin: at each step the current is found at the pin's progress, interpolated in time between the family loads that bracket the present time, and the pin voltage is solved by Newton's method. Each receiver is three capacitors switched by its sink's progress (`receiver_capacitance1` to 50%, `2` to 80%, the third part after), each looked up at the sink's own rate in a second pass. The stage is integrated at the two CCS slews that bracket the input slew, and the delays and slews are interpolated in slew. An arc without CCS tables, as in the kit's Liberty, is timed by the Thevenin driver of *Performance computation for precharacterized CMOS gates with RC loads* (Dartu, Menezes and Pileggi) with a note; `--driver thevenin` asks for it. Each sink gets its own delay and slew, and cell and wire delay are reported apart. The own Liberty of the corner is used unless the kit's is named.
 
-The `stage_inv_1` (A to Y) and `stage_dlhq_1` (D to Q, GATE tied high) benches of `signoff` run generated decks in `benches/` at every corner: lumped loads, Metal1 at 3000 um, TopMetal1 at 1000 um and a three-sink tree, each at three input slews, with real cells as receivers. Their post script times every point and prints the worst delay and slew error as a share of max(5%, 2 ps), and the modal form's playback behind the transistor driver against the full net as a share of max(1%, 0.5 ps).
+The `stage_inv_1` (A to Y) and `stage_dlhq_1` (D to Q, GATE tied high) benches of `signoff` run generated decks in `benches/` at every corner: lumped loads, Metal1 at 3000 um, TopMetal1 at 1000 um and a three-sink tree, each at three input slews, with real cells as receivers. Their post script times every point with both drivers, prints both, and holds the current source's worst delay and slew error to the bound as a share of max(5%, 2 ps), and the modal form's playback behind the transistor driver against the full net as a share of max(1%, 0.5 ps).
 
 | row | bound | corners |
 |---|---|---|
-| `stage_dlhq_1_delay` | 1 | all three |
-| `stage_inv_1_delay` | 1 | typ_1p20V_25C and fast_1p32V_m40C |
+| `stage_dlhq_1_delay`, `stage_dlhq_1_slew` | 1 | all three |
+| `stage_inv_1_delay`, `stage_inv_1_slew` | 1 | all three |
 | `stage_inv_1_playback`, `stage_dlhq_1_playback` | 1 | all three |
 
-The inverter's delay at slow_1p08V_125C and both slew figures miss their bound and stand in `signoff/pending` by name with their errors. The method, the figures and the known limits are in `doc/stage.rst`.
+The Thevenin driver's slews miss the bound at every corner and stand in `signoff/pending` as `plan:stage:thevenin:slew` with their figures. The method, the figures, the error budget and the known limits are in `doc/stage.rst`.
 
 ## Rings
 
-A ring has N sg13g2_dlhq_1 latches with GATE tied high and one sg13g2_inv_1, closed in a loop, with a wire of one layer and length on each of the N + 1 connections. Each connection is timed as a stage on its reduced net, the input slews are carried round the loop until they move by less than 0.1 ps (20 turns at most), and the period is the sum of every stage's rise and fall delays. The `ring<N>_<layer>` benches of `signoff` run the whole ring at transistor level in ngspice from generated decks in `benches/`, for N = 3, 5 and 9 on Metal1 at 3000 um and TopMetal1 at 1000 um, and print the period error in percent at every corner. Each row `ring<N>_<layer>_period` holds it within -10 and 10. CI runs the committed decks and never regenerates them before the run, so a fault in the layer table shows as a prediction error against an unchanged reference. The method and the figures are in `doc/rings.rst`.
+A ring has N sg13g2_dlhq_1 latches with GATE tied high and one sg13g2_inv_1, closed in a loop, with a wire of one layer and length on each of the N + 1 connections. Each connection is timed as a stage by the current-source driver on its bare reduced net, the input slews are carried round the loop until they move by less than 0.1 ps (20 turns at most), and the period is the sum of every stage's rise and fall delays. The `ring<N>_<layer>` benches of `signoff` run the whole ring at transistor level in ngspice from generated decks in `benches/`, for N = 3, 5 and 9 on Metal1 at 3000 um and TopMetal1 at 1000 um, and print the period error in percent at every corner. Each row `ring<N>_<layer>_period` holds it within -10 and 10. CI runs the committed decks and never regenerates them before the run, so a fault in the layer table shows as a prediction error against an unchanged reference. The method and the figures are in `doc/rings.rst`.
 
 ## Planted faults
 
@@ -109,7 +109,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff` applies to a cop
 | `layer_cap_x1000_ring` | the same patch | `spec:ring3_metal1_period`, whose post script still prints a period |
 | `two_bases` | Cr = WᵀCV in `prima.py`, with W from a second Arnoldi run at 2 s0 | `spec:reduction_rejected` |
 | `order_minus_one` | the chosen basis loses its last column in `prima.py` | `spec:reduction_krylov` |
-| `dq_rise_fall_swap` | the stage lookup of the sg13g2_dlhq_1 D to Q arc reads the other edge's tables in `driver.py` | `spec:stage_dlhq_1_delay` |
+| `dq_rise_fall_swap` | the stage of the sg13g2_dlhq_1 D to Q arc reads the other edge's CCS currents and NLDM tables in `driver.py` | `spec:stage_dlhq_1_delay` |
 | `ccs_reference_zero` | the Liberty reader takes every CCS vector's `reference_time` as zero | `tests/test_ccs_library.py`, which holds every committed vector to the NLDM tables of its arc |
 
 The other faults of the plan wait for the parts they test and stand on the pending list.
@@ -118,7 +118,7 @@ The other faults of the plan wait for the parts they test and stand on the pendi
 
 | path | content |
 |---|---|
-| `src/unwound_rc/` | the package: `kit.py`, `layers.py`, `liberty/` (reader, lookup, writer), `characterise/`, `nets/` (net, wire and tree generators, SPEF), `mna.py`, `transient.py`, `tube.py`, `linear.py`, `prima.py` (reduction and its checks), `modal.py` (modal response and SPICE form), `reduction.py` (the bench), `driver.py` (arc choice and the Thevenin fit), `stage.py` (Ceff and the sinks), `stage_bench.py` (deck generator and post script of the stage benches), `ring.py` (ring prediction, SPEF, SDF and Verilog), `ring_bench.py` (deck generator and post script of the ring benches), `benchmark.py`, `spice/` (deck templates and the batch runner) |
+| `src/unwound_rc/` | the package: `kit.py`, `layers.py`, `liberty/` (reader, lookup, writer), `characterise/`, `nets/` (net, wire and tree generators, SPEF), `mna.py`, `transient.py`, `tube.py`, `linear.py`, `prima.py` (reduction and its checks), `modal.py` (modal response and SPICE form), `reduction.py` (the bench), `driver.py` (arc choice, the Thevenin fit and the CCS family), `stage.py` (receivers, the current-source integration, Ceff and the sinks), `stage_bench.py` (deck generator and post script of the stage benches), `ring.py` (ring prediction, SPEF, SDF and Verilog), `ring_bench.py` (deck generator and post script of the ring benches), `benchmark.py`, `spice/` (deck templates and the batch runner) |
 | `benches/` | the generated stage and ring bench decks, compared with the generator's output by `[[rebuilt]]` |
 | `lib/<corner>/` | the committed own Liberty |
 | `signoff/` | `unwound.toml`, the locked `unwound.limits.toml` and `pending` |
