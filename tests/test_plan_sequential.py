@@ -1,10 +1,12 @@
 """Plans of flip-flop and latch arcs with clear and preset."""
 
+import dataclasses
+import re
 from pathlib import Path
 
 import pytest
 
-from unwound_rc.characterise import load_kit
+from unwound_rc.characterise import characterise_cell, load_kit
 from unwound_rc.characterise.measure import Thresholds
 from unwound_rc.characterise.plan import Event, PlanError, input_pins, plan_arc, storage_of
 from unwound_rc.characterise.simulate import EVENT_GAP, SETTLE_RESISTANCE, START, CellBench
@@ -20,9 +22,9 @@ def kit_library():
     return load_kit(CORNER)
 
 
-def plan_of(kit_library, cell, pin, related, timing_type):
+def plan_of(kit_library, cell, pin, related, timing_type, when=None):
     library_cell = kit_library.cell(cell)
-    plan = plan_arc(library_cell, library_cell.arc(pin, related, timing_type))
+    plan = plan_arc(library_cell, library_cell.arc(pin, related, timing_type, when=when))
     for output_rising, cases in plan.cases.items():
         for case in cases:
             steps = ", ".join(f"{event.pin}={event.level}{' measured' if event.measured else ''}"
@@ -207,11 +209,130 @@ def test_statetable_with_edges_is_refused(tmp_path):
         plan_arc(cell, cell.arc("Q", "CK", "rising_edge"))
 
 
-def test_conditional_arc_is_refused(kit_library):
+# conditions of an arc
+
+def test_conditional_clock_arc_keeps_the_states_its_when_allows(kit_library):
+    conditional = plan_of(kit_library, "sg13g2_sdfbbp_1", "Q", "CLK", "rising_edge", when="SCE")
+    plain = plan_of(kit_library, "sg13g2_sdfbbp_1", "Q", "CLK", "rising_edge")
+    assert conditional.key == "CLK-Q/rising_edge when SCE" and plain.key == "CLK-Q/rising_edge"
+    for output_rising in (True, False):
+        levels = [at_measured_edge(levels, events) for levels, events in sequences(conditional, output_rising)]
+        assert len(levels) == 2 and all(state["SCE"] == 1 for state in levels)
+        assert len(plain.cases[output_rising]) == 4
+        assert set(conditional.cases[output_rising]) < set(plain.cases[output_rising])
+
+    # scan data is stored through the scan input with the clock edge as the measured event
+    assert sequences(conditional, True)[0] == (
+        {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 1, "SET_B": 1},
+        (Event("CLK", 1, settle=True), Event("CLK", 0), Event("SCD", 1), Event("CLK", 1, True)))
+
+
+def at_measured_edge(levels, events):
+    levels = dict(levels)
+    for event in events[:-1]:
+        levels[event.pin] = event.level
+    return levels
+
+
+def with_condition(kit_library, when):
     cell = kit_library.cell("sg13g2_sdfbbp_1")
-    arc = cell.arc("Q", "CLK", "rising_edge", when="SCE")
-    with pytest.raises(PlanError, match="sg13g2_sdfbbp_1: arc CLK-Q when SCE"):
+    return cell, dataclasses.replace(cell.arc("Q", "CLK", "rising_edge"), when=when)
+
+
+@pytest.mark.parametrize("when, message", [
+    # a preset that acts holds Q high, so the clock cannot move it
+    ("!SET_B", "no state that when !SET_B allows lets CLK rising_edge make Q rise"),
+    ("SCE & !SCE", "arc CLK-Q/rising_edge when SCE & !SCE: no side state meets the condition"),
+    ("CLK", "arc CLK-Q/rising_edge when CLK names CLK, which is not a side input"),
+    ("SCE & SCAN", "arc CLK-Q/rising_edge when SCE & SCAN names SCAN, which is not a side input"),
+    ("SCE &", "arc CLK-Q/rising_edge when SCE &: unexpected None"),
+])
+def test_when_that_the_side_inputs_contradict_is_refused(kit_library, when, message):
+    cell, arc = with_condition(kit_library, when)
+    with pytest.raises(PlanError, match=re.escape(f"sg13g2_sdfbbp_1: {message}")):
         plan_arc(cell, arc)
+
+
+class NoRuns:
+    """A pool that fails the test if anything is simulated."""
+
+    def run(self, jobs, columns):
+        pytest.fail(f"{len(jobs)} decks simulated before the refusal")
+
+
+def test_refused_when_costs_no_simulation(kit_library):
+    # the contradicting arc comes last, after arcs that plan well
+    cell, arc = with_condition(kit_library, "!RESET_B")
+    arcs = [found for found in cell.arcs if found is not cell.arc("Q", "CLK", "rising_edge")] + [arc]
+    library = dataclasses.replace(kit_library, cells={cell.name: dataclasses.replace(cell, arcs=arcs)})
+    with pytest.raises(PlanError, match=re.escape("when !RESET_B allows lets CLK rising_edge make Q")):
+        characterise_cell(library, cell.name, CORNER, NoRuns(), log=lambda text: None)
+
+
+# clear and preset acting together
+
+def test_scan_flip_flop_reads_its_clear_and_preset_levels(kit_library):
+    storage = storage_of(kit_library.cell("sg13g2_sdfbbp_1"))
+    both = {"CLK": 0, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 0, "SET_B": 0}
+    assert (storage.clear.text, storage.preset.text) == ("!RESET_B", "!SET_B")
+    assert storage.clear_preset == (1, 0)
+    assert storage.forced(both) == 1 and storage.inverse_level(both, 1) == 0
+    assert storage.next(0, {**both, "SET_B": 1}, both) == 1
+    assert storage.next(1, both, {**both, "SET_B": 1}) == 0
+
+
+def test_preset_arc_includes_the_preset_against_an_acting_clear(kit_library):
+    for pin, timing_type, output_rising in (("Q", "preset", True), ("Q_N", "clear", False)):
+        plan = plan_of(kit_library, "sg13g2_sdfbbp_1", pin, "SET_B", timing_type)
+        against = [(levels, events) for levels, events in sequences(plan, output_rising) if levels["RESET_B"] == 0]
+        assert len(plan.cases[output_rising]) == 32 and len(against) == 16
+        assert all(events == (Event("SET_B", 0, True),) and levels["SET_B"] == 1 for levels, events in against)
+
+
+def test_clear_arc_leaves_out_an_acting_preset(kit_library):
+    # with SET_B low, Q stays high through the clear, as clear_preset_var1 says
+    for pin, timing_type, output_rising in (("Q", "clear", False), ("Q_N", "preset", True)):
+        plan = plan_of(kit_library, "sg13g2_sdfbbp_1", pin, "RESET_B", timing_type)
+        assert len(plan.cases[output_rising]) == 16
+        assert all(dict(case.initial)["SET_B"] == 1 for case in plan.cases[output_rising])
+        assert plan.cases[not output_rising] == []
+
+
+CLEAR_PRESET = (ROOT / "tests" / "cases" / "clear_preset_ff.lib").read_text()
+
+
+def clear_preset_cell(tmp_path, first, second):
+    text = CLEAR_PRESET.replace("clear_preset_var1 : L;", first).replace("clear_preset_var2 : L;", second)
+    (tmp_path / "clear_preset.lib").write_text(text)
+    return read_library(tmp_path / "clear_preset.lib").cell("ff_clear_preset")
+
+
+def test_both_low_levels_move_the_inverse_output_alone(tmp_path):
+    cell = clear_preset_cell(tmp_path, "clear_preset_var1 : L;", "clear_preset_var2 : L;")
+    assert storage_of(cell).clear_preset == (0, 0)
+    preset = plan_arc(cell, cell.arc("Q", "S_N", "preset"))
+    clear = plan_arc(cell, cell.arc("QN", "S_N", "clear"))
+    assert [dict(case.initial)["R_N"] for case in preset.cases[True]] == [1] * 4
+    assert sorted(dict(case.initial)["R_N"] for case in clear.cases[False]) == [0] * 4 + [1] * 4
+
+
+def test_unknown_levels_leave_the_acting_pair_out(tmp_path):
+    cell = clear_preset_cell(tmp_path, "clear_preset_var1 : X;", "clear_preset_var2 : X;")
+    assert storage_of(cell).clear_preset is None
+    clear = plan_arc(cell, cell.arc("QN", "S_N", "clear"))
+    assert [dict(case.initial)["R_N"] for case in clear.cases[False]] == [1] * 4
+
+
+@pytest.mark.parametrize("first, second, message", [
+    ("clear_preset_var1 : H;", "", "ff group gives clear_preset_var1 without the other"),
+    ("", "clear_preset_var2 : H;", "ff group gives clear_preset_var2 without the other"),
+    ("clear_preset_var1 : T;", "clear_preset_var2 : L;", "clear_preset_var1 T is not supported"),
+    ("clear_preset_var1 : H;", "clear_preset_var2 : N;", "clear_preset_var2 N is not supported"),
+])
+def test_clear_preset_levels_out_of_reach_are_refused(tmp_path, first, second, message):
+    cell = clear_preset_cell(tmp_path, first, second)
+    with pytest.raises(PlanError, match=f"ff_clear_preset: {message}"):
+        storage_of(cell)
 
 
 @pytest.mark.parametrize("pin, related, timing_type", [

@@ -1,11 +1,16 @@
 """Liberty fragments and the merged corner library."""
 
+import re
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
 from unwound_rc import ccs
 from unwound_rc.characterise import load_kit
 from unwound_rc.characterise.model import ArcModel, CellModel, PinModel
+from unwound_rc.characterise.plan import storage_of
 from unwound_rc.liberty import read_library
 from unwound_rc.liberty.writer import WriterError, merge_library, write_fragment
 
@@ -151,3 +156,120 @@ def test_pin_with_one_receiver_edge_is_refused(tmp_path):
     del model.pins[1].receivers[False]
     with pytest.raises(WriterError, match="no falling receiver"):
         write_fragment(model, tmp_path / "cells" / "sg13g2_inv_1.lib", NS, PF, 1e-6)
+
+
+# conditional arcs and the flip-flop group of a scan flip-flop with set and reset
+
+SCAN_FF_GROUP = """ff (IQ, IQN) {
+  clear : "!RESET_B";
+  clear_preset_var1 : "H";
+  clear_preset_var2 : "L";
+  clocked_on : "CLK";
+  next_state : "(SCE*SCD)+(!SCE*D)";
+  preset : "!SET_B";
+}"""
+
+
+def scan_flip_flop_model(when="SCE"):
+    slews = [0.02 * NS, 0.4 * NS]
+    loads = [0.001 * PF, 0.3 * PF]
+    grid = np.array([[200e-12 + 0.5 * slew + 2e3 * load for load in loads] for slew in slews])
+    clock = {name: grid for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    arcs = []
+    for pin in ("Q", "Q_N"):
+        # the conditional arc is 1 ps faster, so a lookup shows which one was read
+        arcs += [ArcModel(pin, "CLK", "rising_edge", "non_unate", slews, loads,
+                          {name: table - 1e-12 for name, table in clock.items()}, when=when),
+                 ArcModel(pin, "CLK", "rising_edge", "non_unate", slews, loads, clock)]
+    arcs += [ArcModel("Q", "RESET_B", "clear", "positive_unate", slews, loads,
+                      {"cell_fall": grid, "fall_transition": grid}),
+             ArcModel("Q", "SET_B", "preset", "negative_unate", slews, loads,
+                      {"cell_rise": grid, "rise_transition": grid}),
+             ArcModel("Q_N", "RESET_B", "preset", "negative_unate", slews, loads,
+                      {"cell_rise": grid, "rise_transition": grid}),
+             ArcModel("Q_N", "SET_B", "clear", "positive_unate", slews, loads,
+                      {"cell_fall": grid, "fall_transition": grid})]
+    pins = [PinModel("Q", "output", function="IQ", max_capacitance=loads[-1]),
+            PinModel("Q_N", "output", function="IQN", max_capacitance=loads[-1])]
+    pins += [PinModel(name, "input", clock=name == "CLK", capacitance=2e-15, rise_capacitance=2e-15,
+                      fall_capacitance=1.9e-15, max_transition=slews[-1])
+             for name in ("CLK", "D", "RESET_B", "SCD", "SCE", "SET_B")]
+    return CellModel("sg13g2_sdfbbp_1", "typ_1p20V_25C", 50.0, pins, arcs, [SCAN_FF_GROUP])
+
+
+def merged_scan_flip_flop(tmp_path, kit_library):
+    fragment = tmp_path / "cells" / "sg13g2_sdfbbp_1.lib"
+    write_fragment(scan_flip_flop_model(), fragment, NS, PF)
+    merged = tmp_path / "own.lib"
+    merge_library("unwound_sg13g2_typ_1p20V_25C", kit_library, [fragment], merged)
+    return merged
+
+
+def test_conditional_arc_and_clear_preset_round_trip(tmp_path, kit_library):
+    cell = read_library(merged_scan_flip_flop(tmp_path, kit_library)).cell("sg13g2_sdfbbp_1")
+    conditional = cell.arc("Q", "CLK", "rising_edge", when="SCE")
+    plain = cell.arc("Q", "CLK", "rising_edge")
+    print(f"when {conditional.when!r}, plain {plain.when!r}")
+    assert (conditional.when, plain.when) == ("SCE", None)
+
+    # 200 ps + 10 ps + 600 ps at 0.02 ns and 0.3 pF, and 1 ps less with the condition
+    assert plain.tables["cell_rise"].at(0.02, 0.3) == pytest.approx(0.81, rel=1e-6, abs=0)
+    assert conditional.tables["cell_rise"].at(0.02, 0.3) == pytest.approx(0.809, rel=1e-6, abs=0)
+    assert set(cell.arc("Q_N", "SET_B", "clear").tables) == {"cell_fall", "fall_transition"}
+
+    storage = storage_of(cell)
+    assert (storage.clear.text, storage.preset.text, storage.clear_preset) == ("!RESET_B", "!SET_B", (1, 0))
+
+
+def test_garbled_condition_is_refused(tmp_path):
+    with pytest.raises(WriterError, match=re.escape("CLK-Q/rising_edge when SCE &: unexpected None")):
+        write_fragment(scan_flip_flop_model(when="SCE &"), tmp_path / "cells" / "sg13g2_sdfbbp_1.lib", NS, PF)
+
+
+STA_SCRIPT = """\
+read_liberty {liberty}
+read_verilog {verilog}
+link_design scan_case
+set sta_preset_clear_arcs_enabled 1
+set_input_transition 0.4 [get_ports {{clk set_b}}]
+set_load 0.3 [get_ports {{q q_n}}]
+sta::set_cmd_units -time ps -digits 2
+report_edges -from u1/CLK -to u1/Q
+report_edges -from u1/SET_B -to u1/Q_N
+"""
+
+SCAN_VERILOG = """\
+module scan_case (clk, d, reset_b, scd, sce, set_b, q, q_n);
+  input clk, d, reset_b, scd, sce, set_b;
+  output q, q_n;
+  sg13g2_sdfbbp_1 u1 (.CLK(clk), .D(d), .RESET_B(reset_b), .SCD(scd), .SCE(sce), .SET_B(set_b),
+                      .Q(q), .Q_N(q_n));
+endmodule
+"""
+
+
+def read_by_sta(liberty, folder):
+    sta = shutil.which("sta")
+    if sta is None:
+        pytest.fail("sta is not on PATH")
+    (folder / "scan.v").write_text(SCAN_VERILOG)
+    script = folder / "scan.tcl"
+    script.write_text(STA_SCRIPT.format(liberty=liberty, verilog=folder / "scan.v"))
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, timeout=300)
+    output = result.stdout + result.stderr
+    print(output)
+    assert result.returncode == 0
+    assert [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()] == []
+    return output
+
+
+def test_sta_reads_the_condition_without_a_warning(tmp_path, kit_library):
+    output = read_by_sta(merged_scan_flip_flop(tmp_path, kit_library), tmp_path)
+    clock = output[output.index("CLK -> Q"):output.index("SET_B -> Q_N")]
+    assert clock.count("Reg Clk to Q") == 2 and "Condition: SCE" in clock
+
+    # 0.4 ns and 0.3 pF: 200 ps + 200 ps + 600 ps, and 1 ps less with the condition
+    plain, conditional = clock.split("Condition: SCE")
+    assert "^ -> ^ 1000.00:1000.00" in plain and "^ -> ^ 999.00:999.00" in conditional
+    assert "v -> v 1000.00:1000.00" in output[output.index("SET_B -> Q_N"):]

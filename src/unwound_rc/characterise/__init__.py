@@ -2,9 +2,8 @@
 
 from .. import kit
 from ..liberty import read_library
-from . import ccs_grid
+from . import ccs_grid, sides
 from .currents import CurrentBench
-from .grid import refine
 from .measure import Thresholds
 from .model import ArcModel, CellModel, PinModel
 from .plan import PlanError, capacitance_states, input_pins, plan_arc
@@ -55,13 +54,17 @@ def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, l
     inputs = input_pins(cell)
     bench = CellBench(corner_name, cell_name, inputs, thresholds, pool, netlist)
 
-    # delay arcs on refined grids
-    arcs, missing = [], []
+    # plan every delay arc before the first run, so that a refused arc costs no simulation
+    plans, missing = [], []
     for arc in cell.arcs:
         if arc.timing_type not in DELAY_TYPES:
             missing.append(f"{arc.related_pin}-{arc.pin}/{arc.timing_type}")
             continue
-        plan = plan_arc(cell, arc)
+        plans.append((arc, plan_arc(cell, arc)))
+
+    # starting grids
+    entries = []
+    for arc, plan in plans:
         slews, loads = _start_grid(arc, header)
 
         # an arc with CCS vectors has tables out to the vectors' end points, so that each vector
@@ -71,14 +74,25 @@ def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, l
         if grid is not None:
             slews = reach(slews, grid[0])
             loads = reach(loads, grid[1])
-        log(f"{cell_name} {plan.key}: start {len(slews)} x {len(loads)}")
-        refined = refine(lambda points: bench.delay_points(plan, points), slews, loads,
-                         plan.tables, log=lambda text: log(f"  {text}"))
+        entries.append((arc, plan, slews, loads, grid))
+
+    # refined grids, one for each group of arcs that share their runs
+    results = {}
+    for group in sides.grid_groups([(plan, slews, loads) for _, plan, slews, loads, _ in entries]):
+        _, _, slews, loads, _ = entries[group[0]]
+        group_plans = [entries[index][1] for index in group]
+        log(f"{cell_name} {', '.join(plan.key for plan in group_plans)}: start {len(slews)} x {len(loads)}")
+        for index, result in zip(group, sides.refine_group(bench, group_plans, slews, loads, log)):
+            results[index] = result
+
+    arcs = []
+    for index, (arc, plan, slews, loads, grid) in enumerate(entries):
+        refined, record = results[index]
         model = ArcModel(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
                          refined.slews, refined.loads, refined.values,
                          simulated_points=len(refined.simulated),
                          worst_ratio=refined.worst_ratio, worst_at=refined.worst_at,
-                         capped=refined.capped)
+                         capped=refined.capped, when=arc.when, sides=record)
 
         # CCS vectors of the arcs that a stage bench or ring times, on their own grid
         if grid is not None:

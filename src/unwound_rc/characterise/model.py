@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+from .plan import arc_key
+
 
 @dataclass
 class ArcModel:
@@ -18,10 +20,13 @@ class ArcModel:
     capped: bool = False
     # CCS vectors of each output edge (True for rising), on a full grid of slews by loads
     currents: dict = field(default_factory=dict)
+    when: str = None
+    # side states simulated and kept during refinement, and their check
+    sides: object = None
 
     @property
     def key(self):
-        return f"{self.related_pin}-{self.pin}/{self.timing_type}"
+        return arc_key(self.related_pin, self.pin, self.timing_type, self.when)
 
     @property
     def grid(self):

@@ -3,7 +3,7 @@
 import itertools
 from dataclasses import dataclass, field
 
-from .logic import Function, sensitising_states
+from .logic import Function, FunctionError, sensitising_states
 
 
 class PlanError(Exception):
@@ -55,15 +55,21 @@ class ArcPlan:
     inputs: list
     # cases for each output edge; the slowest case of an edge gives its tables
     cases: dict = field(default_factory=dict)
+    when: str = None
 
     @property
     def key(self):
-        return f"{self.related_pin}-{self.pin}/{self.timing_type}"
+        return arc_key(self.related_pin, self.pin, self.timing_type, self.when)
 
     @property
     def tables(self):
         """Delay tables of the output edges that the plan measures."""
         return tuple(name for name in DELAY_TABLES if self.cases.get(TABLE_RISING[name]))
+
+
+def arc_key(related_pin, pin, timing_type, when=None):
+    key = f"{related_pin}-{pin}/{timing_type}"
+    return f"{key} when {when}" if when else key
 
 
 def _levels(state):
@@ -84,6 +90,8 @@ class Storage:
     data: Function
     clear: Function = None
     preset: Function = None
+    # levels of the state and its inverse while clear and preset act together, None where undefined
+    clear_preset: tuple = None
 
     def _acting(self, levels):
         return [function is not None and function.evaluate(levels) for function in (self.clear, self.preset)]
@@ -93,12 +101,23 @@ class Storage:
         return not any(self._acting(levels))
 
     def conflict(self, levels):
-        """True when clear and preset act together, which leaves the two outputs undefined here."""
+        """True when clear and preset act together."""
         return all(self._acting(levels))
+
+    def undefined(self, levels):
+        """True when clear and preset act together and the group gives no levels for it."""
+        return self.conflict(levels) and self.clear_preset is None
+
+    def inverse_level(self, levels, state):
+        if self.conflict(levels) and self.clear_preset is not None:
+            return self.clear_preset[1]
+        return 1 - state
 
     def forced(self, levels):
         """The state that steady levels hold on their own, or None."""
         clear, preset = self._acting(levels)
+        if clear and preset:
+            return None if self.clear_preset is None else self.clear_preset[0]
         if clear or preset:
             return int(preset)
         if self.kind == "latch" and self.clock.evaluate(levels):
@@ -107,7 +126,7 @@ class Storage:
 
     def next(self, state, before, after):
         """The state after the inputs move from `before` to `after`, None where it is undefined."""
-        if self.conflict(after):
+        if self.undefined(after):
             return None
         forced = self.forced(after)
         if forced is not None:
@@ -168,7 +187,28 @@ def storage_of(cell):
     optional = {name: Function(_quoted(group[name])) if group[name] is not None else None
                 for name in ("clear", "preset")}
     return Storage(kind, names[0], names[1] if len(names) > 1 else None,
-                   Function(_quoted(group[clock])), Function(_quoted(group[data])), **optional)
+                   Function(_quoted(group[clock])), Function(_quoted(group[data])), **optional,
+                   clear_preset=_clear_preset(cell, kind, group))
+
+
+# levels that clear_preset_var1 and clear_preset_var2 may give; X leaves the outputs undefined
+CLEAR_PRESET_LEVELS = {"L": 0, "H": 1, "X": None}
+
+
+def _clear_preset(cell, kind, group):
+    """Levels of the state and its inverse while clear and preset act together, or None."""
+    values = [_quoted(group[f"clear_preset_var{number}"]) for number in (1, 2)]
+    if values == [None, None]:
+        return None
+    if None in values:
+        given = 1 if values[0] is not None else 2
+        raise PlanError(f"{cell.name}: {kind} group gives clear_preset_var{given} without the other")
+    for number, value in enumerate(values, 1):
+        if value not in CLEAR_PRESET_LEVELS:
+            raise PlanError(f"{cell.name}: clear_preset_var{number} {value} is not supported "
+                            f"(only {', '.join(CLEAR_PRESET_LEVELS)})")
+    levels = tuple(CLEAR_PRESET_LEVELS[value] for value in values)
+    return None if None in levels else levels
 
 
 def input_pins(cell):
@@ -193,6 +233,27 @@ def _combinational_cases(function, related, others, sense, cell_name):
     return cases
 
 
+def arc_condition(cell, arc):
+    """A test of the side levels against the arc's when, refusing a when that no side state can meet."""
+    if not arc.when:
+        return lambda levels: True
+    key = arc_key(arc.related_pin, arc.pin, arc.timing_type, arc.when)
+    try:
+        condition = Function(arc.when)
+    except FunctionError as error:
+        raise PlanError(f"{cell.name}: arc {key}: {error}") from None
+
+    # the condition holds while the related pin moves, so it names side inputs alone
+    others = [name for name in input_pins(cell) if name != arc.related_pin]
+    strangers = [name for name in condition.names if name not in others]
+    if strangers:
+        raise PlanError(f"{cell.name}: arc {key} names {', '.join(strangers)}, "
+                        f"which is not a side input of the arc")
+    if not any(condition.evaluate(state) for state in _all_states(others)):
+        raise PlanError(f"{cell.name}: arc {key}: no side state meets the condition")
+    return lambda levels: condition.evaluate(levels)
+
+
 def plan_arc(cell, arc):
     """Cases for one delay arc of a kit cell."""
     inputs = input_pins(cell)
@@ -201,18 +262,23 @@ def plan_arc(cell, arc):
     storage = storage_of(cell)
     plan = ArcPlan(cell.name, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, inputs)
 
+    plan.when = arc.when
+    condition = arc_condition(cell, arc)
+
     if arc.timing_type == "combinational" and storage is None:
         if not pin.function:
             raise PlanError(f"{cell.name}: pin {arc.pin} has no function")
         function = Function(pin.function)
-        plan.cases = _combinational_cases(function, arc.related_pin, others, arc.timing_sense, cell.name)
+        cases = _combinational_cases(function, arc.related_pin, others, arc.timing_sense, cell.name)
+        plan.cases = {edge: [case for case in found if condition(dict(case.initial))] for edge, found in cases.items()}
+        if arc.when and not all(plan.cases.values()):
+            raise PlanError(f"{cell.name}: no state that when {arc.when} allows lets {arc.related_pin} "
+                            f"switch {arc.pin} both ways")
         return plan
 
     if arc.timing_type not in TIMING_EDGES or storage is None:
         raise PlanError(f"{cell.name}: timing type {arc.timing_type} of {arc.pin} is not supported yet")
-    if arc.when:
-        raise PlanError(f"{cell.name}: arc {arc.related_pin}-{arc.pin} when {arc.when} is not supported yet")
-    plan.cases = _storage_cases(cell, storage, arc, inputs)
+    plan.cases = _storage_cases(cell, storage, arc, inputs, condition)
 
     # the kit's arc carries the tables of the edges that the timing type allows
     kit_tables = tuple(name for name in DELAY_TABLES if name in arc.tables)
@@ -242,13 +308,13 @@ def _output_level(cell, storage, pin_name, inputs):
     def level(levels, state):
         values = {**levels, storage.state: state}
         if storage.inverse:
-            values[storage.inverse] = 1 - state
+            values[storage.inverse] = storage.inverse_level(levels, state)
         return int(function.evaluate(values))
 
     return level
 
 
-def _storage_cases(cell, storage, arc, inputs):
+def _storage_cases(cell, storage, arc, inputs, condition):
     """Cases of a flip-flop or latch arc, from every state in which the related edge switches the output."""
     related = arc.related_pin
     others = [name for name in inputs if name != related]
@@ -262,7 +328,9 @@ def _storage_cases(cell, storage, arc, inputs):
             before = {**state, related: related_level}
             after = {**state, related: 1 - related_level}
 
-            if storage.conflict(before) or storage.conflict(after):
+            if storage.undefined(before) or storage.undefined(after):
+                continue
+            if not (condition(before) and condition(after)):
                 continue
             forced = storage.forced(before)
             for stored in ((forced,) if forced is not None else (0, 1)):
@@ -282,7 +350,8 @@ def _storage_cases(cell, storage, arc, inputs):
     missing = [edge for edge in edges if not cases[edge]]
     if missing:
         edge = "rise" if missing[0] else "fall"
-        raise PlanError(f"{cell.name}: no state lets {related} {arc.timing_type} make {arc.pin} {edge}")
+        allowed = f" that when {arc.when} allows" if arc.when else ""
+        raise PlanError(f"{cell.name}: no state{allowed} lets {related} {arc.timing_type} make {arc.pin} {edge}")
     return cases
 
 

@@ -75,6 +75,8 @@ class CellBench:
         self.inputs = list(inputs)
         self.deck_count = 0
         self.run_count = 0
+        # measured outputs of each run: (initial levels, events, slew, load) -> (deck, by output)
+        self.measured = {}
 
     # waveforms
 
@@ -165,32 +167,71 @@ class CellBench:
 
     def delay_points(self, plan, points):
         """Tables of an arc at (slew, load) points, in seconds: the slowest case of each edge."""
+        return [slowest(entries) for entries in self.case_points(plan, points)]
+
+    def case_points(self, plan, points):
+        """(output rising, delay, slew) of every case of an arc at each point.
+
+        Each run probes every output and is kept, so arcs whose cases share an
+        input sequence, such as Q and Q_N of a flip-flop, simulate it once.
+        """
         related = plan.related_pin.lower()
-        output = plan.pin.lower()
-        runs, index = [], []
-        for point_index, (slew, load) in enumerate(points):
-            for rising, cases in plan.cases.items():
+        outputs = self._output_ports()
+        probes = " ".join([f"v({related})"] + [f"v({port})" for port in outputs])
+        runs, index = [], {}
+        for slew, load in points:
+            for cases in plan.cases.values():
                 for case in cases:
+                    key = (case.initial, case.events, slew, load)
+                    if key in self.measured or key in index:
+                        continue
                     waves, start, end = self.schedule(case, slew, load)
                     stop = end + SETTLE_TIME + SETTLE_RESISTANCE * load
-                    runs.append((waves, load, stop, f"v({related}) v({output})"))
-                    index.append((point_index, case, start))
-        tables = self.run_waves(f"{plan.related_pin}_{plan.pin}", runs, output)
+                    runs.append((waves, load, stop, probes))
+                    index[key] = (start, case.measured.level == 1)
+        if runs:
+            tables = self.run_waves(f"{plan.related_pin}_{plan.pin}", runs, plan.pin.lower(),
+                                    columns=2 + len(outputs))
+            for (key, (start, input_rising)), (deck, data) in zip(index.items(), tables):
+                self.measured[key] = (deck, self._measure_outputs(data, start, input_rising))
 
+        found = []
+        for point in points:
+            entries = []
+            for cases in plan.cases.values():
+                for case in cases:
+                    deck, by_output = self.measured[(case.initial, case.events, *point)]
+                    result = by_output[plan.pin.lower()]
+                    if isinstance(result, str):
+                        raise CharacteriseError(f"{deck}.sp: {plan.key} at {point}: {result}")
+                    rising, delay, slew = result
+                    if rising != case.output_rising:
+                        edge = "rises" if rising else "falls"
+                        raise CharacteriseError(f"{deck}.sp: {plan.key} at {point}: {plan.pin} {edge} "
+                                                f"against the case's edge")
+                    entries.append(result)
+            found.append(entries)
+        return found
+
+    def _output_ports(self):
+        return [port.lower() for port in self.ports if port not in self.inputs and port not in SUPPLY_PORTS]
+
+    def _measure_outputs(self, data, start, input_rising):
+        """(rising, delay, slew) of each output in one run, or the reason it has none."""
         vdd = self.corner.vdd
-        measured = [[] for _ in points]
-        for (point_index, case, start), (deck, data) in zip(index, tables):
-            time, input_voltage, output_voltage = data[:, 0], data[:, 1], data[:, 2]
-            event = case.measured
-            input_rising = event.level == 1
+        time, input_voltage = data[:, 0], data[:, 1]
+        found = {}
+        for column, port in enumerate(self._output_ports(), 2):
+            voltage = data[:, column]
+            before = voltage[time <= start]
+            rising = bool(before.size) and bool(voltage[-1] > before[-1])
             try:
-                self._check_start(time, output_voltage, start, case.output_rising)
-                delay, slew = delay_and_slew(time, input_voltage, output_voltage, vdd, input_rising,
-                                             case.output_rising, self.thresholds, after=start)
+                self._check_start(time, voltage, start, rising)
+                found[port] = (rising, *delay_and_slew(time, input_voltage, voltage, vdd, input_rising,
+                                                       rising, self.thresholds, after=start))
             except MeasureError as error:
-                raise CharacteriseError(f"{deck}.sp: {plan.key} at {points[point_index]}: {error}")
-            measured[point_index].append((case.output_rising, delay, slew))
-        return [slowest(entries) for entries in measured]
+                found[port] = str(error)
+        return found
 
     def _check_start(self, time, voltage, start, output_rising):
         vdd = self.corner.vdd
@@ -232,26 +273,44 @@ class CellBench:
     def receivers(self, pin, states, load_pin, slews=RECEIVER_SLEWS):
         """Three-part receiver capacitances of an input at each slew, for each edge of the pin.
 
-        Every side state is run, and each edge keeps the state whose whole-swing
-        charge at the pin capacitance's slew is the largest, as the pin
-        capacitance does. The result maps rising to (state, parts), with one
-        (C1, C2, C3) per slew.
+        Every side state is run at the pin capacitance's slew, and each edge keeps
+        the state whose whole-swing charge there is the largest, as the pin
+        capacitance does. Only that state is run at the other slews. The result
+        maps rising to (state, parts), with one (C1, C2, C3) per slew.
         """
         if CAPACITANCE_SLEW not in slews:
             raise CharacteriseError(f"receiver slews {slews} do not hold the capacitance slew {CAPACITANCE_SLEW}")
+
+        # keep the state of the largest whole-swing charge at the capacitance slew
+        first = self._receiver_runs(pin, [(tuple(state), rising, CAPACITANCE_SLEW)
+                                          for state in states for rising in (True, False)], load_pin)
+        chosen = {}
+        for rising in (True, False):
+            by_state = {state: parts for (state, edge, _), parts in first.items() if edge == rising}
+            chosen[rising] = max(by_state, key=lambda key: whole_swing(by_state[key]))
+
+        # run the kept state of each edge at the other slews
+        rest = self._receiver_runs(pin, [(chosen[rising], rising, slew) for rising in (True, False)
+                                         for slew in slews if slew != CAPACITANCE_SLEW], load_pin)
+        found = {**first, **rest}
+        return {rising: (chosen[rising], [found[(chosen[rising], rising, slew)] for slew in slews])
+                for rising in (True, False)}
+
+    def _receiver_runs(self, pin, entries, load_pin):
+        """Receiver parts of (state, rising, slew) entries, with every output unloaded."""
         vdd = self.corner.vdd
         runs, index = [], []
-        for state in states:
-            for rising in (True, False):
-                for slew in slews:
-                    start_level = 0 if rising else 1
-                    ramp = self.thresholds.ramp_duration(slew, rising)
-                    waves = {name: [(0.0, level * vdd)] for name, level in dict(state).items()}
-                    waves[pin] = [(0.0, start_level * vdd), (START, start_level * vdd),
-                                  (START + ramp, (1 - start_level) * vdd)]
-                    stop = START + ramp + SETTLE_TIME
-                    runs.append((waves, RECEIVER_LOAD, stop, f"v({pin.lower()}) i(v{pin.lower()})"))
-                    index.append((tuple(state), rising, slew, ramp))
+        for state, rising, slew in entries:
+            start_level = 0 if rising else 1
+            ramp = self.thresholds.ramp_duration(slew, rising)
+            waves = {name: [(0.0, level * vdd)] for name, level in dict(state).items()}
+            waves[pin] = [(0.0, start_level * vdd), (START, start_level * vdd),
+                          (START + ramp, (1 - start_level) * vdd)]
+            stop = START + ramp + SETTLE_TIME
+            runs.append((waves, RECEIVER_LOAD, stop, f"v({pin.lower()}) i(v{pin.lower()})"))
+            index.append((state, rising, slew, ramp))
+        if not runs:
+            return {}
         tables = self.run_waves(f"receiver_{pin}", runs, load_pin.lower())
 
         found = {}
@@ -264,15 +323,8 @@ class CellBench:
                 raise CharacteriseError(f"{deck}.sp: receiver of {pin} at {slew * 1e12:g} ps "
                                         f"{'rising' if rising else 'falling'} has a part that is not positive: "
                                         f"{', '.join(f'{part * 1e15:.4g} fF' for part in parts)}")
-            found.setdefault(rising, {}).setdefault(state, []).append(parts)
-
-        # keep the state of the largest whole-swing charge at the capacitance slew
-        where = list(slews).index(CAPACITANCE_SLEW)
-        chosen = {}
-        for rising, by_state in found.items():
-            state = max(by_state, key=lambda key: whole_swing(by_state[key][where]))
-            chosen[rising] = (state, by_state[state])
-        return chosen
+            found[(state, rising, slew)] = parts
+        return found
 
 
 def whole_swing(parts, switches=RECEIVER_SWITCHES):

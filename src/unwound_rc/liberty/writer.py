@@ -4,6 +4,8 @@ import os
 import re
 from pathlib import Path
 
+from ..characterise.logic import Function, FunctionError
+
 # kit header attributes that the own library takes over as they are written
 HEADER_ATTRIBUTES = [
     "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -98,6 +100,18 @@ def _current_group(rising, vectors, time_unit, capacitance_unit, current_unit, i
     return lines
 
 
+def _condition(arc, indent):
+    """The when line of a conditional arc, refusing a condition that does not parse."""
+    when = getattr(arc, "when", None)
+    if not when:
+        return []
+    try:
+        Function(when)
+    except FunctionError as error:
+        raise WriterError(f"{arc.key}: {error}") from None
+    return [f'{" " * indent}when : "{when}";']
+
+
 def write_fragment(model, path, time_unit, capacitance_unit, current_unit=None):
     """Write a cell's groups alone, to be merged into a corner library."""
     lines = [FRAGMENT_TITLE.format(cell=model.name, corner=model.corner),
@@ -125,6 +139,7 @@ def write_fragment(model, path, time_unit, capacitance_unit, current_unit=None):
                       f'      related_pin : "{arc.related_pin}";',
                       f"      timing_sense : {arc.timing_sense};",
                       f"      timing_type : {arc.timing_type};"]
+            lines += _condition(arc, 6)
             # write the edges that the arc measured: a clear or preset arc has one
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if name in arc.tables:
