@@ -73,8 +73,28 @@ tried, and a case is kept where the measured edge of the related pin moves
 the output as the timing type says: ``rising_edge`` and ``falling_edge`` name
 the related pin's edge, ``clear`` and ``preset`` the output's end level (0 or
 1), and ``timing_sense`` the direction between them. Each table takes the
-slowest case of its edge. States in which clear and preset act together are
-left out, because the two outputs are then not each other's inverse.
+slowest case of its edge.
+
+While clear and preset act together, the stored bit and its inverse take the
+levels that ``clear_preset_var1`` and ``clear_preset_var2`` give (``L`` or
+``H``), and the planner follows them through that state. A group that gives
+``X``, or neither attribute, leaves the state undefined, and ``N``, ``T`` or
+one attribute without the other is refused. An edge into or out of that state
+is not measured for any table, because the kit's tables leave it out and
+``signoff`` does not judge it. The entry is also slower than any other side
+state: when SET_B of sg13g2_sdfbbp_1 falls while RESET_B is low, Q_N falls
+6.3% later (486.3 against 457.5 ps) and 14% slower (124.4 against 109.0 ps)
+at 1574 ps and 17.8 fF at typ_1p20V_25C, so tables that held it missed the
+``arcs`` check by those figures.
+
+An arc with a ``when`` condition is planned from the side states that meet
+it, and an arc without one from every side state, so each table is that of
+the slowest state that its condition allows, as the ``signoff`` arcs check
+judges it. A condition must name side inputs of the arc alone. One that names
+the related pin or a pin that the cell does not have, that no side state
+meets, or under which the related pin cannot move the output is refused with
+the arc's name. Every delay arc of a cell is planned before the first run, so
+a refused arc costs no simulation.
 
 A case starts from levels that hold the stored bit on their own where it can
 (a latch open, or clear or preset acting). Otherwise the bit is written
@@ -110,6 +130,36 @@ grid.
 The refined tables are written with one ``lu_table_template`` for each table
 size, because ABC refuses a table whose index size differs from its
 template's.
+
+Side states and shared grids
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A flip-flop run takes 3 to 5 s, and the arcs of sg13g2_sdfbbp_1 have up to 32
+side states, so refining on every state of every arc would take about ten
+hours a corner. Two rules cut that down.
+
+First, an arc with more than one case of an edge is screened. Every case is
+simulated at the four corners and the middle of the starting grid, and the
+arc keeps the fewest cases that come within 0.25 of the refinement allowance,
+max(1%, 0.5 ps), of the slowest of all in every table at every screening
+point. A case that another arc of the same grid already keeps is taken where
+it comes that close. After refinement, every case is simulated at the centres
+of five grid cells spread over the refined grid (the first, the middle, the
+last and two others at the ends of the axes). Where the kept cases miss the
+slowest of all by more than 0.5 of the allowance, the slowest case is added
+and the grid is refined again, up to three times, after which the run stops
+with the arc's name.
+
+Second, every run probes every output and is kept by its input sequence,
+slew and load, and arcs of one related pin and starting grid whose input
+sequences are nested share one refined grid. The clear arc of Q and the
+preset arc of Q_N, for example, are the same runs measured at two outputs. A
+shared grid splits an interval where any table of any of its arcs misses, and
+each of its arcs reports the grid's worst miss.
+
+The receiver tables of a pin are run in every side state at 50 ps, and at the
+other slews only in the state of the largest whole-swing charge there, which
+gives the same tables as running every state at every slew.
 
 CCS driver tables
 -----------------

@@ -281,12 +281,14 @@ def test_scan_flip_flop_reads_its_clear_and_preset_levels(kit_library):
     assert storage.next(1, both, {**both, "SET_B": 1}) == 0
 
 
-def test_preset_arc_includes_the_preset_against_an_acting_clear(kit_library):
+def test_preset_arc_leaves_out_the_preset_against_an_acting_clear(kit_library):
+    # SET_B falling while RESET_B is low moves Q up and Q_N down, as clear_preset_var1 and 2 say,
+    # but the kit's tables leave that edge out and signoff does not judge it
     for pin, timing_type, output_rising in (("Q", "preset", True), ("Q_N", "clear", False)):
         plan = plan_of(kit_library, "sg13g2_sdfbbp_1", pin, "SET_B", timing_type)
-        against = [(levels, events) for levels, events in sequences(plan, output_rising) if levels["RESET_B"] == 0]
-        assert len(plan.cases[output_rising]) == 32 and len(against) == 16
-        assert all(events == (Event("SET_B", 0, True),) and levels["SET_B"] == 1 for levels, events in against)
+        levels = [at_measured_edge(levels, events) for levels, events in sequences(plan, output_rising)]
+        assert len(levels) == 16 and all(state["RESET_B"] == 1 for state in levels)
+        assert plan.cases[not output_rising] == []
 
 
 def test_clear_arc_leaves_out_an_acting_preset(kit_library):
@@ -307,20 +309,25 @@ def clear_preset_cell(tmp_path, first, second):
     return read_library(tmp_path / "clear_preset.lib").cell("ff_clear_preset")
 
 
-def test_both_low_levels_move_the_inverse_output_alone(tmp_path):
+def test_both_low_levels_hold_both_outputs_low(tmp_path):
     cell = clear_preset_cell(tmp_path, "clear_preset_var1 : L;", "clear_preset_var2 : L;")
-    assert storage_of(cell).clear_preset == (0, 0)
-    preset = plan_arc(cell, cell.arc("Q", "S_N", "preset"))
-    clear = plan_arc(cell, cell.arc("QN", "S_N", "clear"))
-    assert [dict(case.initial)["R_N"] for case in preset.cases[True]] == [1] * 4
-    assert sorted(dict(case.initial)["R_N"] for case in clear.cases[False]) == [0] * 4 + [1] * 4
+    storage = storage_of(cell)
+    both = {"CK": 0, "D": 1, "R_N": 0, "S_N": 0}
+    assert storage.clear_preset == (0, 0)
+    assert storage.forced(both) == 0 and storage.inverse_level(both, 0) == 0
 
-
-def test_unknown_levels_leave_the_acting_pair_out(tmp_path):
-    cell = clear_preset_cell(tmp_path, "clear_preset_var1 : X;", "clear_preset_var2 : X;")
-    assert storage_of(cell).clear_preset is None
+    # releasing the clear leaves the preset alone, and Q rises
+    assert storage.next(0, both, {**both, "R_N": 1}) == 1
     clear = plan_arc(cell, cell.arc("QN", "S_N", "clear"))
     assert [dict(case.initial)["R_N"] for case in clear.cases[False]] == [1] * 4
+
+
+def test_unknown_levels_leave_the_acting_pair_undefined(tmp_path):
+    cell = clear_preset_cell(tmp_path, "clear_preset_var1 : X;", "clear_preset_var2 : X;")
+    storage = storage_of(cell)
+    both = {"CK": 0, "D": 1, "R_N": 0, "S_N": 0}
+    assert storage.clear_preset is None
+    assert storage.forced(both) is None and storage.next(1, {**both, "S_N": 1}, both) is None
 
 
 @pytest.mark.parametrize("first, second, message", [

@@ -110,13 +110,13 @@ def own_table(pin, related, timing_type, name):
 
 # a kit index point, which refinement keeps
 SLEW_NS, LOAD_PF = 0.3294, 0.039
+# Q is stored by a clock edge that stays high, then reset or set; the tables take the slowest side
+# state, which at the points tried for every state has the clock high or lies within 0.1 ps of it
 HAND_CHECKS = [
-    # Q is stored high by a clock edge that stays high, the slowest of the clear arc's side states
     ("Q", "RESET_B", "clear", "cell_fall",
      {"CLK": 0, "D": 1, "RESET_B": 1, "SCD": 0, "SCE": 0, "SET_B": 1}, [("CLK", 1), ("RESET_B", 0)]),
-    # the preset rises against an acting clear with the clock high, the slowest of the preset arc's
     ("Q", "SET_B", "preset", "cell_rise",
-     {"CLK": 1, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 0, "SET_B": 1}, [("SET_B", 0)]),
+     {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0, "SET_B": 1}, [("CLK", 1), ("SET_B", 0)]),
 ]
 
 

@@ -10,7 +10,7 @@ from .plan import PlanError, capacitance_states, input_pins, plan_arc
 from .simulate import RECEIVER_SLEWS, CellBench, CharacteriseError
 
 DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_dlhq_1",
-                 "sg13g2_dfrbp_2", "sg13g2_dllrq_1"]
+                 "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1"]
 DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"

@@ -328,7 +328,10 @@ def _storage_cases(cell, storage, arc, inputs, condition):
             before = {**state, related: related_level}
             after = {**state, related: 1 - related_level}
 
-            if storage.undefined(before) or storage.undefined(after):
+            # Leave out edges into or out of clear and preset acting together. The kit's tables
+            # leave them out, signoff does not judge that state, and the entry is slower: Q_N of
+            # sg13g2_sdfbbp_1 falls 6.3% later and 14% slower when SET_B falls against RESET_B.
+            if storage.conflict(before) or storage.conflict(after):
                 continue
             if not (condition(before) and condition(after)):
                 continue

@@ -67,16 +67,23 @@ def _by_case(bench, plan, points):
     return [dict(zip(cases, entries)) for entries in measured]
 
 
-def _slowest_case(entries, name):
+def _slowest_case(entries, name, preferred=()):
+    """The slowest case of a table, or a preferred one that comes within the screening share of it."""
     rising = name in ("cell_rise", "rise_transition")
     column = 1 if name.startswith("cell_") else 2
-    return max((case for case, entry in entries.items() if entry[0] == rising), key=lambda case: entries[case][column])
+    edge = [case for case, entry in entries.items() if entry[0] == rising]
+    found = max(edge, key=lambda case: entries[case][column])
+    slowest_value = entries[found][column]
+    close = [case for case in edge if (case.initial, case.events) in preferred
+             and miss_ratio(entries[case][column], slowest_value) <= SCREEN_SHARE]
+    return close[0] if close else found
 
 
-def screen(bench, plan, slews, loads):
+def screen(bench, plan, slews, loads, preferred=()):
     """A plan with the fewest cases of each edge that meet the slowest of all at the screening points.
 
-    A plan with one case an edge is returned as it is.
+    A case whose input sequence is preferred, because another arc of the grid runs it already, is
+    taken where it comes close enough. A plan with one case an edge is returned as it is.
     """
     record = SideRecord(cases=sum(len(cases) for cases in plan.cases.values()))
     if all(len(cases) <= 1 for cases in plan.cases.values()):
@@ -92,7 +99,8 @@ def screen(bench, plan, slews, loads):
         ratio, name = shortfalls[where]
         if ratio <= SCREEN_SHARE:
             break
-        kept.append(_slowest_case(measured[where], name))
+        chosen = set(preferred) | {(case.initial, case.events) for case in kept}
+        kept.append(_slowest_case(measured[where], name, chosen))
     record.kept = len(kept)
     return _keeping(plan, kept), record
 
@@ -161,9 +169,12 @@ def refine_group(bench, plans, slews, loads, log):
     A check that finds a dropped side state slower than the kept ones adds it, and the group is
     refined again. Returns (refined, record) for each plan.
     """
-    screened = [screen(bench, plan, slews, loads) for plan in plans]
-    reduced = [entry[0] for entry in screened]
-    records = [entry[1] for entry in screened]
+    reduced, records, running = [], [], set()
+    for plan in plans:
+        kept, record = screen(bench, plan, slews, loads, running)
+        reduced.append(kept)
+        records.append(record)
+        running |= sequences(kept)
     for plan, record in zip(plans, records):
         if record.kept < record.cases:
             log(f"{plan.key}: {record.kept} of {record.cases} side states kept after screening")
