@@ -114,6 +114,46 @@ the release of RESET_B into an open latch with D high as ``preset``.
 Every output carries the same load, as in the ``signoff`` bench: Q of
 sg13g2_dfrbp_2 is 4% faster at 173 fF with Q_N loaded than with Q_N open.
 
+Scan flip-flop with set and reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+sg13g2_sdfbbp_1 stores ``(SCE*SCD)+(!SCE*D)`` on the rising edge of CLK.
+RESET_B low clears it and SET_B low presets it, and with both low Q is high
+and Q_N low (``clear_preset_var1 : H``, ``clear_preset_var2 : L``). Q is the
+stored bit and Q_N its inverse. The kit lists each clock arc twice, once with
+``when : "SCE"`` and once without, and the own library does the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - timing type
+     - side states at the measured edge
+     - cases of each output edge
+   * - CLK to Q and Q_N, when SCE
+     - ``rising_edge``
+     - SCE high, RESET_B and SET_B high, the other level stored first
+     - 2
+   * - CLK to Q and Q_N
+     - ``rising_edge``
+     - RESET_B and SET_B high, every level of D, SCD and SCE
+     - 4
+   * - RESET_B to Q (Q_N)
+     - ``clear`` (``preset``)
+     - a one stored, SET_B high, every level of CLK, D, SCD and SCE
+     - 16
+   * - SET_B to Q (Q_N)
+     - ``preset`` (``clear``)
+     - a zero stored, RESET_B high, every level of CLK, D, SCD and SCE
+     - 16
+
+A clear or preset case with CLK high stores its bit by a clock edge and
+leaves CLK high, and one with CLK low clocks and lowers it again. The
+``ff`` group is copied from the kit with its ``clear_preset_var1`` and
+``clear_preset_var2``, and a test holds both RESET_B and SET_B low in ngspice
+against those levels. The setup, hold, recovery, removal and pulse-width arcs
+of the cell are not written.
+
 Grid refinement
 ---------------
 
@@ -134,9 +174,9 @@ template's.
 Side states and shared grids
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A flip-flop run takes 3 to 5 s, and the arcs of sg13g2_sdfbbp_1 have up to 32
-side states, so refining on every state of every arc would take about ten
-hours a corner. Two rules cut that down.
+A flip-flop run takes 3 to 5 s, and the arcs of sg13g2_sdfbbp_1 have up to 16
+side states of an edge, so refining on every state of every arc would take
+about six hours a corner (some 21,000 runs). Two rules cut that down.
 
 First, an arc with more than one case of an edge is screened. Every case is
 simulated at the four corners and the middle of the starting grid, and the
@@ -449,6 +489,21 @@ ended with all its checked midpoints within 1% or 0.5 ps, and none reached the
      - 11 x 11
      - 11 x 11
      - 12 x 10
+   * - sg13g2_sdfbbp_1
+     - CLK to Q and Q_N, with and without SCE
+     - 9 x 10
+     - not yet
+     - not yet
+   * - sg13g2_sdfbbp_1
+     - RESET_B to Q (clear) and Q_N (preset)
+     - 11 x 10
+     - not yet
+     - not yet
+   * - sg13g2_sdfbbp_1
+     - SET_B to Q (preset) and Q_N (clear)
+     - 14 x 14
+     - not yet
+     - not yet
 
 A ``signoff run`` of the committed libraries passed every arcs item within 5%
 or 2 ps of its fresh ngspice runs, on and between grid points, at all three
@@ -467,9 +522,44 @@ corners. Its median errors against the kit's tables (figures
    * - fast_1p32V_m40C
      - 3.5%
 
+The sg13g2_sdfbbp_1 grids are shared by the arcs of each row (see Side
+states and shared grids). Its typ_1p20V_25C fragment was written by::
+
+    .venv/bin/unwound-rc characterise --corner typ_1p20V_25C --cells sg13g2_sdfbbp_1 --workers 2
+
+at commit ae51d77, in 4226 s with 4118 ngspice runs on two workers. Every
+grid ended within 0.93 of the refinement allowance, and the kept side states
+came within 0.01 of the allowance of the slowest of all states at every check
+point. The table below gives what screening kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arcs
+     - side states kept of each arc's cases
+   * - CLK to Q and Q_N, when SCE
+     - 2 of 4
+   * - CLK to Q and Q_N
+     - 2 of 8
+   * - RESET_B to Q (clear)
+     - 1 of 16
+   * - RESET_B to Q_N (preset)
+     - 2 of 16
+   * - SET_B to Q (preset) and Q_N (clear)
+     - 2 of 16
+
+``signoff run`` on the typ_1p20V_25C library with sg13g2_sdfbbp_1 passed all
+54 of its arcs items (the worst at 0.25 of max(5%, 2 ps), the slew of RESET_B
+to Q_N at 329 ps and 1 fF, 26.82 ps against 25.76 to 26.32 ps) and both logic
+items, and its median error against the kit's tables is 2.95%. The
+typ_1p20V_25C library is 584 KB with the cell, whose fragment is 52 KB. The
+table of a clear and of a preset arc at 329.4 ps and 39 fF is also held to a
+deck of its own in ``tests/test_sdfbbp.py``.
+
 What the library does not hold yet
 ----------------------------------
 
 Setup, hold and pulse-width tables of the sequential cells, internal power
-and leakage are not characterised. sg13g2_slgcp_1 and sg13g2_sdfbbp_1 are
-not in the library yet. Each of these stands on the pending list.
+and leakage are not characterised. sg13g2_slgcp_1 is not in the library yet,
+and sg13g2_sdfbbp_1 is in the typ_1p20V_25C library alone. Each of these
+stands on the pending list.

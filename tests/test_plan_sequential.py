@@ -426,7 +426,7 @@ def pool(tmp_path_factory):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("cell_name", ["sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_slgcp_1"])
+@pytest.mark.parametrize("cell_name", ["sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_slgcp_1", "sg13g2_sdfbbp_1"])
 def test_every_planned_arc_switches_in_ngspice(kit_library, pool, cell_name):
     cell = kit_library.cell(cell_name)
     thresholds = Thresholds.from_header(kit_library.header)

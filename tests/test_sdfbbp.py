@@ -110,13 +110,13 @@ def own_table(pin, related, timing_type, name):
 
 # a kit index point, which refinement keeps
 SLEW_NS, LOAD_PF = 0.3294, 0.039
-# Q is stored by a clock edge that stays high, then reset or set; the tables take the slowest side
-# state, which at the points tried for every state has the clock high or lies within 0.1 ps of it
+# Q is stored by a clock edge that stays high, then reset or set. The tables take the slowest side
+# state, which at this point is that one, with SCD high for the preset (1.7 ps slower than SCD low).
 HAND_CHECKS = [
     ("Q", "RESET_B", "clear", "cell_fall",
      {"CLK": 0, "D": 1, "RESET_B": 1, "SCD": 0, "SCE": 0, "SET_B": 1}, [("CLK", 1), ("RESET_B", 0)]),
     ("Q", "SET_B", "preset", "cell_rise",
-     {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0, "SET_B": 1}, [("CLK", 1), ("SET_B", 0)]),
+     {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 1, "SCE": 0, "SET_B": 1}, [("CLK", 1), ("SET_B", 0)]),
 ]
 
 
