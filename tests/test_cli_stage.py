@@ -49,3 +49,14 @@ def test_garbled_and_unknown_receivers_fail(capsys):
     assert "is not CELL/PIN or SINK=CELL/PIN" in capsys.readouterr().err
     assert cli.main(base + ["--receiver", "A9=sg13g2_inv_1/A"]) == 1
     assert "no sink A9" in capsys.readouterr().err
+
+
+def test_stage_command_times_a_clock_arc_by_its_output_edge(capsys):
+    arguments = ["stage", "--cell", "sg13g2_dfrbp_2", "--pin", "Q", "--related-pin", "CLK", "--timing-type",
+                 "rising_edge", "--edge", "rise", "--slew", "100", "--wire", "TopMetal1", "1000"]
+    assert cli.main(arguments) == 1
+    assert "name the output edge" in capsys.readouterr().err
+    assert cli.main(arguments + ["--output-edge", "fall"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "input      rise, slew 100 ps; output fall" in printed

@@ -243,3 +243,33 @@ def test_fit_has_a_ramp_at_every_table_point(corner_name):
             limited += source.limited
     print(f"{corner_name}: {fits} fits, {limited} Rd-limited")
     assert fits > 1000
+
+
+def test_clock_arc_needs_its_output_edge_and_its_active_clock_edge():
+    liberty = own("typ_1p20V_25C")
+    clock = driver.select_arc(liberty, "sg13g2_dfrbp_2", "Q", "CLK", "rising_edge")
+    assert clock.output_rising(True, False) is False
+    assert clock.output_rising(True, True) is True
+    with pytest.raises(driver.DriverError, match="non_unate gives no output edge of its own; name the output edge"):
+        clock.output_rising(True)
+    with pytest.raises(driver.DriverError, match="a rising_edge arc is timed from a rising CLK"):
+        clock.output_rising(False, True)
+
+
+def test_clear_arc_moves_its_output_one_way_and_a_named_edge_must_agree():
+    liberty = own("typ_1p20V_25C")
+    clear = driver.select_arc(liberty, "sg13g2_dfrbp_2", "Q", "RESET_B", "clear")
+    assert clear.output_rising(False) is False
+    with pytest.raises(driver.DriverError, match="a clear arc makes Q fall only"):
+        clear.output_rising(True)
+    inverter = driver.select_arc(liberty, "sg13g2_inv_1", "Y", "A")
+    assert inverter.output_rising(True, False) is False
+    with pytest.raises(driver.DriverError, match="a rising A makes Y fall, not rise"):
+        inverter.output_rising(True, True)
+
+
+def test_missing_arc_names_the_arcs_that_the_pin_has():
+    liberty = own("typ_1p20V_25C")
+    with pytest.raises(driver.DriverError, match="no combinational arc to pin Q from D; its arcs to Q are "
+                                                 "CLK rising_edge, RESET_B clear"):
+        driver.select_arc(liberty, "sg13g2_dfrbp_2", "Q", "D")

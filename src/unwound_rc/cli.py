@@ -166,8 +166,9 @@ def command_stage(arguments):
                             arguments.sense, arguments.when)
     net = stage_net(arguments, arguments.pin)
     receivers = stage_receivers(net, arguments.receiver or [])
+    output_rising = None if arguments.output_edge is None else arguments.output_edge == "rise"
     result = stage.time_stage(arc, net, receivers, arguments.edge == "rise", arguments.slew * 1e-12,
-                              arguments.driver)
+                              arguments.driver, output_rising=output_rising)
     source = result.source
     print(f"arc        {arc.name} ({arc.timing.timing_type}, {arc.timing.timing_sense}"
           f"{', when ' + arc.timing.when if arc.timing.when else ''})")
@@ -261,6 +262,8 @@ def main(argv=None):
     stage_command.add_argument("--when", default=None)
     stage_command.add_argument("--edge", choices=("rise", "fall"), required=True, help="input edge")
     stage_command.add_argument("--slew", type=float, required=True, help="input slew in ps")
+    stage_command.add_argument("--output-edge", choices=("rise", "fall"), default=None,
+                               help="output edge, needed for a non_unate arc such as a clock to Q")
     stage_command.add_argument("--corner", default=kit.DEFAULT_CORNER)
     stage_command.add_argument("--liberty", default="own", help="own, kit or a Liberty file")
     stage_command.add_argument("--driver", choices=stage.DRIVERS, default="current",

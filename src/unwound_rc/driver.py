@@ -31,6 +31,8 @@ FIT_TOLERANCE = 1e-9
 OWN_LIBRARIES = Path(__file__).resolve().parents[2] / "lib"
 
 TABLE_NAMES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
+# the related pin's edge and the output's edge that a timing type allows, None for either
+TIMING_EDGES = {"rising_edge": (1, None), "falling_edge": (0, None), "clear": (None, 0), "preset": (None, 1)}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 
@@ -85,13 +87,36 @@ class Arc:
         limit = self.cell.pin(self.timing.pin).max_capacitance
         return None if limit is None else limit * self.liberty.library.header.capacitance_unit
 
-    def output_rising(self, input_rising):
+    def output_rising(self, input_rising, output_rising=None):
+        """The output edge of the arc for an input edge, refused where the timing type or sense forbids it.
+
+        A non_unate arc, such as a flip-flop's clock to output, needs the output
+        edge named; a unate arc takes it from the input edge, and a named one
+        must agree.
+        """
+        timing_type = self.timing.timing_type
+        related_end, output_end = TIMING_EDGES.get(timing_type, (None, None))
+        if related_end is not None and input_rising != bool(related_end):
+            raise DriverError(f"{self.name}: a {timing_type} arc is timed from a "
+                              f"{'rising' if related_end else 'falling'} {self.timing.related_pin}")
         sense = self.timing.timing_sense
         if sense == "positive_unate":
-            return input_rising
-        if sense == "negative_unate":
-            return not input_rising
-        raise DriverError(f"{self.name}: timing_sense {sense} gives no output edge of its own")
+            found = input_rising
+        elif sense == "negative_unate":
+            found = not input_rising
+        elif output_rising is None:
+            raise DriverError(f"{self.name}: timing_sense {sense} gives no output edge of its own; "
+                              f"name the output edge")
+        else:
+            found = output_rising
+        if output_rising is not None and found != output_rising:
+            raise DriverError(f"{self.name}: a {'rising' if input_rising else 'falling'} {self.timing.related_pin} "
+                              f"makes {self.timing.pin} {'rise' if found else 'fall'}, not "
+                              f"{'rise' if output_rising else 'fall'}")
+        if output_end is not None and found != bool(output_end):
+            raise DriverError(f"{self.name}: a {timing_type} arc makes {self.timing.pin} "
+                              f"{'rise' if output_end else 'fall'} only")
+        return found
 
     def tables(self, output_rising):
         delay_name, slew_name = TABLE_NAMES[output_rising]

@@ -81,16 +81,21 @@ def receiver_capacitance(liberty, receiver, rising):
     return value * liberty.library.header.capacitance_unit
 
 
-def loaded_net(net, liberty, receivers, rising):
-    """A copy of the net with each receiver's pin capacitance for the edge at its sink."""
+def receivers_by_sink(net_name, sinks, receivers):
+    """The receiver of each sink by its pin, refused unless every sink has one and every receiver a sink."""
     by_sink = {receiver.sink: receiver for receiver in receivers}
-    sinks = [pin for pin, _ in net.sinks]
     missing = [pin for pin in sinks if pin not in by_sink]
     unknown = [name for name in by_sink if name not in sinks]
     if missing or unknown:
         problems = ([f"no receiver for sink {', '.join(missing)}"] if missing else []) + \
                    ([f"receiver for unknown sink {', '.join(unknown)}"] if unknown else [])
-        raise StageError(f"net {net.name}: {'; '.join(problems)}")
+        raise StageError(f"net {net_name}: {'; '.join(problems)}")
+    return by_sink
+
+
+def loaded_net(net, liberty, receivers, rising):
+    """A copy of the net with each receiver's pin capacitance for the edge at its sink."""
+    by_sink = receivers_by_sink(net.name, [pin for pin, _ in net.sinks], receivers)
     loaded = Net(net.name, list(net.nodes), list(net.resistors), list(net.capacitors), list(net.ports))
     for pin, node in net.sinks:
         loaded.add_capacitor(net.nodes[node], receiver_capacitance(liberty, by_sink[pin], rising))
@@ -119,7 +124,7 @@ def charge_into_port(modes, t):
 
 
 def time_stage(arc, net, receivers, input_rising, input_slew, driver_kind="current", model=None, ceff=None,
-               bare=None):
+               bare=None, output_rising=None):
     """Time one arc into a net: the driver pin and every sink.
 
     The current-source driver is the default. An arc without CCS tables for
@@ -132,7 +137,7 @@ def time_stage(arc, net, receivers, input_rising, input_slew, driver_kind="curre
     if driver_kind not in DRIVERS:
         raise StageError(f"driver {driver_kind!r} is not one of {', '.join(DRIVERS)}")
     try:
-        output_rising = arc.output_rising(input_rising)
+        output_rising = arc.output_rising(input_rising, output_rising)
     except driver.DriverError as error:
         raise StageError(str(error)) from None
     notes = []
@@ -146,16 +151,18 @@ def time_stage(arc, net, receivers, input_rising, input_slew, driver_kind="curre
             bare = bare_model(net) if bare is None else bare
             bare_sinks = bare_sinks_of(bare)
             if not bare_sinks:
-                return time_current_source(arc, net, receivers, input_rising, input_slew, model=bare)
+                return time_current_source(arc, net, receivers, input_rising, input_slew, model=bare,
+                                       output_rising=output_rising)
             notes.append(f"sink {', '.join(bare_sinks)} of net {net.name} has no capacitance of its own, where "
                          f"the current source would add its receiver, so the Thevenin driver times it")
         driver_kind = "thevenin"
-    result = time_effective(arc, net, receivers, input_rising, input_slew, driver_kind, model, ceff)
+    result = time_effective(arc, net, receivers, input_rising, input_slew, driver_kind, model, ceff, output_rising)
     result.notes = notes + result.notes
     return result
 
 
-def time_effective(arc, net, receivers, input_rising, input_slew, driver_kind="thevenin", model=None, ceff=None):
+def time_effective(arc, net, receivers, input_rising, input_slew, driver_kind="thevenin", model=None, ceff=None,
+                   output_rising=None):
     """Time one arc into a net with the Thevenin or the ramp driver and an effective capacitance.
 
     The net is reduced with each receiver's pin capacitance at its sink, unless a
@@ -166,7 +173,10 @@ def time_effective(arc, net, receivers, input_rising, input_slew, driver_kind="t
         raise StageError(f"driver {driver_kind!r} is not one of {', '.join(DRIVERS[1:])}")
     if not (math.isfinite(input_slew) and input_slew > 0):
         raise StageError(f"input slew {input_slew!r} s is not positive")
-    output_rising = arc.output_rising(input_rising)
+    try:
+        output_rising = arc.output_rising(input_rising, output_rising)
+    except driver.DriverError as error:
+        raise StageError(str(error)) from None
     if model is None:
         model, total = reduced_load(net, arc.liberty, receivers, output_rising)
     else:
@@ -573,7 +583,8 @@ def spans_of(crossings, port):
     return tuple(crossings[high][port] - crossings[low][port] for low, high in RECEIVER_SPANS)
 
 
-def time_current_source(arc, net, receivers, input_rising, input_slew, model=None, fixed_step=None):
+def time_current_source(arc, net, receivers, input_rising, input_slew, model=None, fixed_step=None,
+                        output_rising=None):
     """Time one arc into a net with the arc's CCS current as a nonlinear source at the driver pin.
 
     One integration at each of the two CCS slews that bracket the input slew,
@@ -584,22 +595,16 @@ def time_current_source(arc, net, receivers, input_rising, input_slew, model=Non
     """
     if not (math.isfinite(input_slew) and input_slew > 0):
         raise StageError(f"input slew {input_slew!r} s is not positive")
-    output_rising = arc.output_rising(input_rising)
     try:
+        output_rising = arc.output_rising(input_rising, output_rising)
         family = driver.current_family(arc, output_rising)
     except driver.DriverError as error:
         raise StageError(str(error)) from None
     if model is None:
         model = bare_model(net)
     check_sink_ports(model, net.name)
-    by_sink = {receiver.sink: receiver for receiver in receivers}
     sinks = list(model.ports[1:])
-    missing = [pin for pin in sinks if pin not in by_sink]
-    unknown = [name for name in by_sink if name not in sinks]
-    if missing or unknown:
-        problems = ([f"no receiver for sink {', '.join(missing)}"] if missing else []) + \
-                   ([f"receiver for unknown sink {', '.join(unknown)}"] if unknown else [])
-        raise StageError(f"net {net.name}: {'; '.join(problems)}")
+    by_sink = receivers_by_sink(net.name, sinks, receivers)
     ordered = [by_sink[pin] for pin in sinks]
     levels = driver.output_levels(arc.thresholds, output_rising)
     record = [levels.lower, levels.middle, levels.upper] + [level for span in RECEIVER_SPANS for level in span]

@@ -145,7 +145,10 @@ class Cell:
         if when is not None:
             described += f" when {when}"
         if not found:
-            raise LibertyError(f"{self._place()}cell {self.name} has no {described}")
+            held = [f"{arc.related_pin} {arc.timing_type}" + (f" when {arc.when}" if arc.when else "")
+                    for arc in self.arcs if arc.pin == pin]
+            raise LibertyError(f"{self._place()}cell {self.name} has no {described}; "
+                               + (f"its arcs to {pin} are {', '.join(held)}" if held else f"it has no arc to {pin}"))
 
         # prefer the unconditional arc when several share the pins and type
         if len(found) > 1:
