@@ -323,6 +323,31 @@ integration and the receiver together. Measured at this point they take
 2.32 ps of 2.44 ps, and the receiver alone would take 142% of the bound
 without the driver's opposite error.
 
+The sequential arcs
+-------------------
+
+``python -m unwound_rc.sequential_bench --corner CORNER`` runs one main output
+arc of each further sequential cell (sg13g2_dfrbp_2 CLK to Q, sg13g2_sdfbbp_1
+CLK to Q, sg13g2_dllrq_1 GATE_N to Q and RESET_B to Q, sg13g2_slgcp_1 CLK to
+GCLK) into a 33 fF lumped load and into Metal1 3000 um, each with one
+sg13g2_dlhq_1 D receiver, at input slews of 70 and 520 ps, and compares the
+stage with ngspice. Each copy is sensitised by the characteriser's own plan of
+the arc: the side inputs start at the plan's levels, the clocked data is set
+up 2 ns before the measured edge, and an edge after which the output may move
+is given 40 kohm times the net's capacitance to settle. The driver's other
+outputs carry the net's capacitance, because the tables were characterised
+with every output loaded alike. With Q_N at 1 fF instead, sg13g2_dfrbp_2 CLK
+to Q rising into 33 fF was 298.0 ps in ngspice against 281.8 ps with Q_N
+loaded, which is the table's condition.
+
+The arcs have no CCS tables yet, so the Thevenin driver times them, and the
+bench is not a ``signoff`` bench. A run at typ_1p20V_25C from the working tree
+of this section, with the three arcs of the cells then in the library, gave
+worst ratios of 0.68 on delay (sg13g2_dfrbp_2 into Metal1, 659.7 against
+637.3 ps) and 1.58 on slew (sg13g2_dllrq_1 GATE_N to Q into Metal1, 996.9
+against 918.0 ps), the Thevenin driver's slew miss on a resistive wire. The
+rows stand in ``signoff/pending`` as ``plan:stage:sequential``.
+
 Known limits
 ------------
 

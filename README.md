@@ -11,7 +11,7 @@ You need a machine with the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`
 | `make characterise` | characterises the library's cells at typ_1p20V_25C, writes their fragments and the corner library under `lib/`, and prints a table of the arcs with their grid sizes |
 | `make check` | prints the pending list, runs the tests, characterises the sample cells afresh into `build/lib/`, writes the stage and ring bench decks afresh into `build/benches/` and runs `signoff run signoff/unwound.toml` whole |
 
-Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, `.venv/bin/unwound-rc reduce FILE.spef --spice OUT.sp` reduces every net of a SPEF file and writes the checked models as ngspice subcircuits, and `.venv/bin/python -m unwound_rc.linear` and `.venv/bin/python -m unwound_rc.reduction` run the linear and reduction benches on their own. `.venv/bin/python -m unwound_rc.benchmark reduction` prints the time per net of MNA, reduction and checks. `.venv/bin/unwound-rc stage` times one arc into a wire, a tree or a SPEF net, `.venv/bin/python -m unwound_rc.stage_bench run stage_inv_1 --corner typ_1p20V_25C` runs a stage bench with the kit's models outside `signoff`, and `.venv/bin/python -m unwound_rc.benchmark stage` compares the time per stage with ngspice. `.venv/bin/unwound-rc ring --stages 3 --layer Metal1 --length 3000 --out build/ring3` prints a ring's period and stage table and writes its views, and `.venv/bin/python -m unwound_rc.ring_bench run ring3_metal1 --corner typ_1p20V_25C` runs a ring bench outside `signoff`.
+Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, `.venv/bin/unwound-rc reduce FILE.spef --spice OUT.sp` reduces every net of a SPEF file and writes the checked models as ngspice subcircuits, and `.venv/bin/python -m unwound_rc.linear` and `.venv/bin/python -m unwound_rc.reduction` run the linear and reduction benches on their own. `.venv/bin/python -m unwound_rc.benchmark reduction` prints the time per net of MNA, reduction and checks. `.venv/bin/unwound-rc stage` times one arc into a wire, a tree or a SPEF net (a clock arc takes `--output-edge`), `.venv/bin/python -m unwound_rc.stage_bench run stage_inv_1 --corner typ_1p20V_25C` runs a stage bench with the kit's models outside `signoff`, `.venv/bin/python -m unwound_rc.sequential_bench --corner typ_1p20V_25C` runs the further sequential arcs the same way (not yet a `signoff` bench), and `.venv/bin/python -m unwound_rc.benchmark stage` compares the time per stage with ngspice. `.venv/bin/unwound-rc ring --stages 3 --layer Metal1 --length 3000 --out build/ring3` prints a ring's period and stage table and writes its views, and `.venv/bin/python -m unwound_rc.ring_bench run ring3_metal1 --corner typ_1p20V_25C` runs a ring bench outside `signoff`.
 
 `make check` is the test command that CI runs (`.ci/run`). Set `CORNER=` to characterise another corner of the table below (`make characterise CORNER=slow_1p08V_125C`).
 
