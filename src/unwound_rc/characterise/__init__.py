@@ -11,7 +11,7 @@ from .plan import PlanError, capacitance_states, input_pins, plan_arc
 from .simulate import RECEIVER_SLEWS, CellBench, CharacteriseError
 
 DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_dlhq_1",
-                 "sg13g2_dfrbp_2", "sg13g2_dllrq_1"]
+                 "sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_slgcp_1"]
 DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
@@ -92,7 +92,9 @@ def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, l
     outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]
     pins = []
     for name, pin in cell.pins.items():
-        model = PinModel(name, pin.direction, function=pin.function, clock=bool(pin.clock))
+        model = PinModel(name, pin.direction, function=pin.function, clock=bool(pin.clock),
+                         state_function=pin.state_function, internal_node=pin.internal_node,
+                         clock_gate=pin.clock_gate)
         if pin.direction == "input":
             rise, fall = bench.capacitance(name, capacitance_states(cell, name), outputs[0])
             model.rise_capacitance, model.fall_capacitance = rise, fall
@@ -108,4 +110,4 @@ def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, l
 
     state_groups = [str(group) for kind in ("latch", "ff", "statetable") for group in cell.raw.get_groups(kind)]
     return CellModel(cell_name, corner_name, kit.cell_area(cell_name), pins, arcs, state_groups,
-                     missing, runs=bench.run_count)
+                     missing, runs=bench.run_count, clock_gating=cell.clock_gating)

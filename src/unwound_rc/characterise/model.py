@@ -41,6 +41,11 @@ class PinModel:
     max_transition: float = None     # seconds
     # three-part receiver of each input edge (True for rising): slews and one (C1, C2, C3) per slew
     receivers: dict = field(default_factory=dict)
+    # an output given by stored nodes, or an internal pin that names one
+    state_function: str = None
+    internal_node: str = None
+    # clock, enable, test or out for a pin of an integrated clock gate
+    clock_gate: str = None
 
 
 @dataclass
@@ -55,3 +60,5 @@ class CellModel:
     # arcs of the kit's cell that this model does not hold yet
     missing: list = field(default_factory=list)
     runs: int = 0
+    # clock_gating_integrated_cell, such as latch_posedge_precontrol
+    clock_gating: str = None

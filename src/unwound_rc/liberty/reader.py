@@ -19,6 +19,7 @@ TABLE_NAMES = (
 CURRENT_NAMES = ("output_current_rise", "output_current_fall")
 RECEIVER_NAMES = tuple(f"receiver_capacitance{part}_{edge}" for part in (1, 2, 3) for edge in ("rise", "fall"))
 CURRENT_VARIABLES = ["input_net_transition", "total_output_net_capacitance", "time"]
+CLOCK_GATE_ROLES = ("clock", "enable", "test", "out")
 
 HEADER_NUMBERS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -79,6 +80,10 @@ class Pin:
     raw: object = field(default=None, repr=False)
     # receiver_capacitance1_rise and so on, one table of input slew each
     receivers: dict = field(default_factory=dict)
+    state_function: str | None = None
+    internal_node: str | None = None
+    # clock, enable, test or out on a pin of an integrated clock gate
+    clock_gate: str | None = None
 
 
 @dataclass
@@ -124,6 +129,7 @@ class Cell:
     raw: object = field(default=None, repr=False)
     path: Path | None = field(default=None, repr=False)
     line: int | None = field(default=None, repr=False)
+    clock_gating: str | None = None
 
     def pin(self, name):
         if name not in self.pins:
@@ -302,6 +308,7 @@ def _cell(group, templates, path, lines):
         raw=group,
         path=path,
         line=lines.get(("cell", name)),
+        clock_gating=_optional_text(group, "clock_gating_integrated_cell"),
     )
 
 
@@ -317,7 +324,25 @@ def _pin(group, name, where):
         max_transition=_optional_number(group, "max_transition", where),
         clock=(_optional_text(group, "clock") or "false").lower() == "true",
         raw=group,
+        state_function=_optional_text(group, "state_function"),
+        internal_node=_optional_text(group, "internal_node"),
+        clock_gate=_clock_gate_role(group, where),
     )
+
+
+def _clock_gate_role(group, where):
+    roles = []
+    for role in CLOCK_GATE_ROLES:
+        text = _optional_text(group, f"clock_gate_{role}_pin")
+        if text is None:
+            continue
+        if text.lower() not in ("true", "false"):
+            raise LibertyError(f"{where}: clock_gate_{role}_pin is {text!r}, not true or false")
+        if text.lower() == "true":
+            roles.append(role)
+    if len(roles) > 1:
+        raise LibertyError(f"{where}: pin is the clock gate's {' and '.join(roles)} pin at once")
+    return roles[0] if roles else None
 
 
 def _arcs(timing, pin, templates, where):

@@ -27,6 +27,8 @@ THIRD_PARTS = ("receiver_capacitance3_rise", "receiver_capacitance3_fall")
 MEASURED_DIGITS = 5
 TIME_DECIMALS = 5
 FRAGMENT_TITLE = "/* written by unwound-rc characterise: {cell} at {corner} */"
+CLOCK_GATE_ROLES = ("clock", "enable", "test", "out")
+_STATETABLE_NODES = re.compile(r'^\s*statetable\s*\(\s*"[^"]*"\s*,\s*"([^"]*)"\s*\)')
 
 
 class WriterError(Exception):
@@ -98,11 +100,52 @@ def _current_group(rising, vectors, time_unit, capacitance_unit, current_unit, i
     return lines
 
 
+def _clock_gating_lines(model):
+    if model.clock_gating is None:
+        if any(pin.clock_gate for pin in model.pins):
+            raise WriterError(f"{model.name}: clock gate pins in a cell without clock_gating_integrated_cell")
+        return []
+
+    # a clock gate needs one clock, enable and output pin, and may have a test pin
+    roles = [pin.clock_gate for pin in model.pins]
+    for role in CLOCK_GATE_ROLES:
+        count = roles.count(role)
+        if count > 1 or (count == 0 and role != "test"):
+            raise WriterError(f"{model.name}: clock gate with {count} {role} pins")
+    return [f'  clock_gating_integrated_cell : "{model.clock_gating}";']
+
+
+def _statetable_nodes(model):
+    nodes = []
+    for group in model.state_groups:
+        match = _STATETABLE_NODES.match(group)
+        if match:
+            nodes += match.group(1).split()
+    return nodes
+
+
+def _state_lines(model, pin):
+    lines = []
+    if pin.clock_gate is not None:
+        if pin.clock_gate not in CLOCK_GATE_ROLES:
+            raise WriterError(f"{model.name} pin {pin.name}: no clock gate role {pin.clock_gate}")
+        lines.append(f"    clock_gate_{pin.clock_gate}_pin : true;")
+    if pin.state_function:
+        lines.append(f'    state_function : "{pin.state_function}";')
+    if pin.internal_node:
+        if pin.internal_node not in _statetable_nodes(model):
+            raise WriterError(f"{model.name} pin {pin.name}: internal node {pin.internal_node} "
+                              f"is not a node of any statetable")
+        lines.append(f'    internal_node : "{pin.internal_node}";')
+    return lines
+
+
 def write_fragment(model, path, time_unit, capacitance_unit, current_unit=None):
     """Write a cell's groups alone, to be merged into a corner library."""
     lines = [FRAGMENT_TITLE.format(cell=model.name, corner=model.corner),
              f"cell ({model.name}) {{",
              f"  area : {_number(model.area)};"]
+    lines += _clock_gating_lines(model)
     for pin in model.pins:
         lines.append(f"  pin ({pin.name}) {{")
         lines.append(f"    direction : {pin.direction};")
@@ -110,6 +153,7 @@ def write_fragment(model, path, time_unit, capacitance_unit, current_unit=None):
             lines.append("    clock : true;")
         if pin.function:
             lines.append(f'    function : "{pin.function}";')
+        lines += _state_lines(model, pin)
         for attribute in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             value = getattr(pin, attribute)
             if value is not None:
