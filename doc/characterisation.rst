@@ -94,6 +94,118 @@ the release of RESET_B into an open latch with D high as ``preset``.
 Every output carries the same load, as in the ``signoff`` bench: Q of
 sg13g2_dfrbp_2 is 4% faster at 173 fF with Q_N loaded than with Q_N open.
 
+Clock gate
+~~~~~~~~~~
+
+sg13g2_slgcp_1 keeps its enable in ``int_GATE``, the internal node of a
+``statetable`` on CLK, GATE and SCE. The table's rows write GATE + SCE into
+the node while CLK is low and keep it while CLK is high, so the planner reads
+the table as a latch on ``int_GATE`` that is open while CLK is low. GCLK has
+no ``function``. It is given by ``state_function : "CLK * int_GATE"``.
+
+The kit lists one delay arc, CLK to GCLK (``combinational``,
+``positive_unate``), and both edges of GCLK are measured:
+
+* GCLK rises on the rising clock in each of the three enable states. CLK is
+  low and GATE or SCE high from the start, so the open latch holds a one
+  before the edge.
+* GCLK falls on the falling clock in each of the four enable states. The node
+  must hold a one while CLK is high, so the case starts with SCE high, raises
+  the clock, waits for GCLK, moves GATE and SCE to their levels and then
+  lowers the clock.
+
+With both enables low the latch opens on the falling clock and takes a zero,
+which slows the fall of GCLK a little (71.1 against 69.7 ps of slew at
+typ_1p20V_25C, 485 ps and 17.8 fF), and the fall tables keep that case.
+
+The fragment holds the kit's ``statetable`` as it is and these attributes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - attributes
+   * - cell
+     - ``clock_gating_integrated_cell : "latch_posedge_precontrol"``
+   * - pin int_GATE
+     - ``direction : internal``, ``internal_node : "int_GATE"``
+   * - pin GCLK
+     - ``clock_gate_out_pin : true``, ``state_function : "CLK * int_GATE"``
+   * - pin CLK
+     - ``clock : true``, ``clock_gate_clock_pin : true``
+   * - pin GATE
+     - ``clock_gate_enable_pin : true``
+   * - pin SCE
+     - ``clock_gate_test_pin : true``
+
+The writer refuses an ``internal_node`` that no ``statetable`` names, a clock
+gate pin in a cell that is not a clock gate, and a clock gate without exactly
+one clock, enable and output pin. The reader refuses a ``clock_gate_*_pin``
+that is neither true nor false, and a pin that claims two roles.
+
+OpenSTA 3.1 reads the cell without a warning. It derives the gated clock from
+the clock gate pins: with GATE and SCE held low by case analysis it holds GCLK
+at 0, and with the pin attributes removed it leaves GCLK unknown. It warns on
+an unknown ``statetable`` input, an unknown row symbol and a clock, enable or
+output pin attribute that is not boolean, but it never reports
+``state_function`` or ``internal_node``. Yosys reads the library with ``read_liberty -lib`` and
+leaves int_GATE out of the cell's ports. The ``logic`` check of ``signoff``
+follows the ``statetable`` through the node.
+
+Setup and hold of GATE and SCE and the pulse width of CLK are not
+characterised yet.
+
+The committed tables of the three corners come from the code of commit
+fa0b76c, one run for each corner with
+``unwound-rc characterise --corner <corner> --cells sg13g2_slgcp_1 --workers 2``
+on a machine whose eight cores were shared with other runs. The worst miss is
+the largest interpolation miss left at a simulated midpoint, as a share of 1%
+or 0.5 ps. The ``signoff`` column gives the worst arcs item of the cell as a
+share of max(5%, 2 ps), against the slowest side state that ``signoff``
+simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - grid (slews x loads)
+     - worst miss
+     - ngspice runs
+     - time
+     - ``signoff`` arcs
+   * - typ_1p20V_25C
+     - 12 x 13
+     - 0.97
+     - 4289
+     - 1344 s
+     - 0.10 (rise slew, 1885 ps, 180 fF)
+   * - slow_1p08V_125C
+     - 11 x 12
+     - 0.75
+     - 3645
+     - 1135 s
+     - 0.11 (rise slew, 641 ps, 300 fF)
+   * - fast_1p32V_m40C
+     - 14 x 12
+     - 0.88
+     - 4611
+     - 1542 s
+     - 0.20 (rise slew, 796 ps, 5.2 fF)
+
+A separate deck in ``tests/test_clock_gate.py`` holds a copy of the cell for
+every enable state and edge. It is written by hand and measured by its own
+crossings, without the characteriser's planner, bench or measurement.
+At typ_1p20V_25C, 485 ps and 17.8 fF it gave 240.569 ps rise delay against
+the table's 240.564 ps, and 87.577, 234.475 and 71.125 ps against 87.597,
+234.462 and 71.121 ps for the rise slew, fall delay and fall slew, at most
+0.02 of max(1%, 0.5 ps).
+
+In ``signoff run signoff/unwound.toml --only liberty,logic,arcs,reference``
+the cell passed every item at all three corners: the ``logic`` check agreed
+at all 55 steps, OpenSTA raised no complaint, and the pins, tables and senses
+of the ``liberty`` check passed. That check notes the setup and hold of GATE
+as left out.
+
 Grid refinement
 ---------------
 
@@ -307,7 +419,8 @@ Results
 The grids below come from the ``characterise`` runs that wrote the
 committed libraries: one run for each corner of sg13g2_inv_1 and
 sg13g2_dlhq_1, whose A to Y and D to Q grids start with the CCS grid's 0.5
-and 600 fF added, and one for each corner of the other five cells. Every arc
+and 600 fF added, one for each corner of the next five cells, and one for
+each corner of sg13g2_slgcp_1. Every arc
 ended with all its checked midpoints within 1% or 0.5 ps, and none reached the
 25-point cap.
 
@@ -399,6 +512,11 @@ ended with all its checked midpoints within 1% or 0.5 ps, and none reached the
      - 11 x 11
      - 11 x 11
      - 12 x 10
+   * - sg13g2_slgcp_1
+     - CLK to GCLK
+     - 12 x 13
+     - 11 x 12
+     - 14 x 12
 
 A ``signoff run`` of the committed libraries passed every arcs item within 5%
 or 2 ps of its fresh ngspice runs, on and between grid points, at all three
@@ -411,15 +529,15 @@ corners. Its median errors against the kit's tables (figures
    * - corner
      - median error against the kit
    * - typ_1p20V_25C
-     - 3.3%
+     - 3.2%
    * - slow_1p08V_125C
-     - 2.9%
+     - 2.8%
    * - fast_1p32V_m40C
-     - 3.5%
+     - 3.4%
 
 What the library does not hold yet
 ----------------------------------
 
 Setup, hold and pulse-width tables of the sequential cells, internal power
-and leakage are not characterised. sg13g2_slgcp_1 and sg13g2_sdfbbp_1 are
-not in the library yet. Each of these stands on the pending list.
+and leakage are not characterised. sg13g2_sdfbbp_1 is not in the library
+yet. Each of these stands on the pending list.

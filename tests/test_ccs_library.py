@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from unwound_rc import ccs, driver, kit, layers, ring, stage_bench
-from unwound_rc.characterise import ccs_grid
+from unwound_rc.characterise import ccs_grid, load_kit
 from unwound_rc.characterise.simulate import CAPACITANCE_SLEW
 from unwound_rc.nets import Net
 from unwound_rc.nets.spef import write_spef
@@ -140,7 +140,10 @@ def test_receiver_parts_weighted_by_span_give_the_pin_capacitance(corner_name):
                 if error > worst:
                     worst, where = error, f"{cell.name} {pin.name} {edge}: {weighted:.6g} against {whole:.6g} pF"
     print(f"{pins} input pins, worst {worst:.3%} at {where}")
-    assert pins == 14
+
+    # every input pin of the kit's cells is checked
+    kit_cells = load_kit(corner_name).cells
+    assert pins == sum(pin.direction == "input" for name in library.cells for pin in kit_cells[name].pins.values())
     assert worst <= RECEIVER_SHARE
 
 

@@ -148,6 +148,7 @@ TABLES = [
     ("sg13g2_nor2_1", "Y", "B", "combinational", "cell_rise"),
     ("sg13g2_dlhq_1", "Q", "D", "combinational", "cell_fall"),
     ("sg13g2_dlhq_1", "Q", "GATE", "rising_edge", "cell_rise"),
+    ("sg13g2_slgcp_1", "GCLK", "CLK", "combinational", "fall_transition"),
 ]
 
 

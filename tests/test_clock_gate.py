@@ -170,6 +170,7 @@ module gate_alone (clk, en, te, gclk);
 endmodule
 """
 
+
 def run_sta(folder, script):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
@@ -201,7 +202,7 @@ def enable_low_script(liberty):
 def test_opensta_reads_the_clock_gate(tmp_path, kit_library):
     own = merged(clock_gate_model(), tmp_path, kit_library)
 
-    # the clock gate's own copy with its clock gate pins stripped
+    # strip the clock gate pins from a copy
     stripped = tmp_path / "stripped.lib"
     stripped.write_text(re.sub(r"\s*clock_gate_\w+_pin : true;", "", own.read_text()))
     (tmp_path / "alone.v").write_text(GATE_ALONE)

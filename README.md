@@ -27,7 +27,7 @@ Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer 
 
 A corner outside -40 to 125 C is refused before any simulation.
 
-The library holds sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, the ring's latch sg13g2_dlhq_1, the flip-flop sg13g2_dfrbp_2 and the low-enable latch with reset sg13g2_dllrq_1. Sequential cells are planned from their `ff`, `latch` or `statetable` group, and their setup and hold tables are not characterised yet. Yosys needs sg13g2_buf_1 as well as sg13g2_nand2_1, because ABC refuses a library with fewer than three classes of combinational cell and its mapper fails on a library without a buffer. Each cell is written as a fragment of its cell group alone (`lib/<corner>/cells/<cell>.lib`), and the corner library is merged from the kit's header attributes and the fragments.
+The library holds sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, the ring's latch sg13g2_dlhq_1, the flip-flop sg13g2_dfrbp_2, the low-enable latch with reset sg13g2_dllrq_1 and the integrated clock gate sg13g2_slgcp_1. Sequential cells are planned from their `ff`, `latch` or `statetable` group, and their setup and hold tables are not characterised yet. Yosys needs sg13g2_buf_1 as well as sg13g2_nand2_1, because ABC refuses a library with fewer than three classes of combinational cell and its mapper fails on a library without a buffer. Each cell is written as a fragment of its cell group alone (`lib/<corner>/cells/<cell>.lib`), and the corner library is merged from the kit's header attributes and the fragments.
 
 The characteriser reads the header, thresholds and arc list from the kit's Liberty of the same corner, and measures every table in ngspice with the corner's models. Grids start from the kit template's points. The midpoint of every interval on both axes, and the centre of every grid cell, is simulated, and an interval is split where bilinear interpolation misses the simulated value by more than 1% or 0.5 ps, whichever is larger, up to 25 points an axis. The method is described in `doc/characterisation.rst`.
 
