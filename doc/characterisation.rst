@@ -206,7 +206,7 @@ at all 55 steps, OpenSTA raised no complaint, and the pins, tables and senses
 of the ``liberty`` check passed. That check notes the setup and hold of GATE
 as left out.
 
-The cell adds 12 to 16 KB to each corner library, which is then 546 KB at
+The cell adds 14 to 17 KB to each corner library, which is then 546 KB at
 typ_1p20V_25C, 631 KB at slow_1p08V_125C and 523 KB at fast_1p32V_m40C.
 
 Grid refinement
