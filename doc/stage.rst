@@ -342,11 +342,12 @@ loaded, which is the table's condition.
 
 The arcs have no CCS tables yet, so the Thevenin driver times them, and the
 bench is not a ``signoff`` bench. A run at typ_1p20V_25C from the working tree
-of this section, with the three arcs of the cells then in the library, gave
-worst ratios of 0.68 on delay (sg13g2_dfrbp_2 into Metal1, 659.7 against
-637.3 ps) and 1.58 on slew (sg13g2_dllrq_1 GATE_N to Q into Metal1, 996.9
-against 918.0 ps), the Thevenin driver's slew miss on a resistive wire. The
-rows stand in ``signoff/pending`` as ``plan:stage:sequential``.
+of this section, with the four arcs of the cells then in the library (all but
+sg13g2_sdfbbp_1), gave worst ratios of 0.68 on delay (sg13g2_dfrbp_2 into
+Metal1, 659.7 against 637.3 ps) and 1.58 on slew (sg13g2_dllrq_1 GATE_N to Q
+into Metal1, 996.9 against 918.0 ps; sg13g2_slgcp_1 reads 1.58 too), the
+Thevenin driver's slew miss on a resistive wire. The rows stand in
+``signoff/pending`` as ``plan:stage:sequential``.
 
 Known limits
 ------------
