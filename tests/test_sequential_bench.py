@@ -53,7 +53,7 @@ def test_clear_arc_is_measured_on_its_one_output_edge_from_a_falling_reset():
 def test_other_outputs_carry_the_load_of_the_net():
     thresholds = stage_bench.drawn_thresholds()
     copy = arc_copies(("sg13g2_dfrbp_2", "Q", "CLK", "rising_edge"))[0]
-    lines, probes = sequential_bench.copy_lines(copy, thresholds, stage_bench.Circuit(
+    lines, probes = sequential_bench.copy_lines(copy, stage_bench.Circuit(
         stage_bench.BENCHES["stage_inv_1"], thresholds).ports)
     other = next(line for line in lines if line.startswith(f"c{copy.name}_q_n "))
     assert float(other.split()[-1]) == pytest.approx(copy.load.net.total_capacitance())

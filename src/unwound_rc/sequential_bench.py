@@ -11,6 +11,7 @@ from . import driver, kit, layers, stage, stage_bench
 from .characterise import load_kit
 from .characterise.measure import MeasureError
 from .characterise.plan import PlanError, plan_arc
+from .characterise.simulate import EVENT_GAP, SETTLE_RESISTANCE, SETUP_SLEW, START
 from .nets.net import Net
 from .nets.wire import wire
 from .spice import run_deck
@@ -33,12 +34,8 @@ RECEIVER = ("sg13g2_dlhq_1", "D")
 SLEWS = (70e-12, 520e-12)
 LUMPED = 33e-15
 
-# setting-up edges, the gap after each, and the time each measured edge is given to settle
-SETUP_SLEW = 20e-12
-EVENT_GAP = 2e-9
-START = 0.2e-9
+# the time each measured edge is given to settle; the setting-up edges are the characteriser's
 SETTLE = 8e-9
-SETTLE_RESISTANCE = 40e3
 TMAX = 20e-12
 RELTOL = "1e-4"
 
@@ -54,6 +51,7 @@ class Copy:
     load: object
     slew: float
     case: object
+    waves: dict
     start: float
     stop: float
 
@@ -119,15 +117,15 @@ def copies(kit_library, thresholds):
                     if not plan.cases.get(rising):
                         continue
                     case = plan.cases[rising][0]
-                    _, start, stop = schedule(case, slew, thresholds, load.net.total_capacitance())
-                    found.append(Copy(f"s{len(found)}", arc, load, slew, case, start, stop))
+                    waves, start, stop = schedule(case, slew, thresholds, load.net.total_capacitance())
+                    found.append(Copy(f"s{len(found)}", arc, load, slew, case, waves, start, stop))
     return found
 
 
-def copy_lines(copy, thresholds, ports_of):
+def copy_lines(copy, ports_of):
     """The driver with its input waveforms, the net and the receiver of one copy, and its probes."""
     cell_name, pin, related_pin, _ = copy.arc
-    waves, _, _ = schedule(copy.case, copy.slew, thresholds, copy.load.net.total_capacitance())
+    waves = copy.waves
     lines = [f"* {copy.name}: {cell_name} {related_pin} to {pin}, {copy.load.about}, input slew "
              f"{copy.slew * 1e12:g} ps, output {'rise' if copy.case.output_rising else 'fall'}"]
     connections = {}
@@ -170,7 +168,7 @@ def deck(kit_library, thresholds, header="", netlist=None):
     lines, probes = [], []
     all_copies = copies(kit_library, thresholds)
     for copy in all_copies:
-        copy_text, copy_probes = copy_lines(copy, thresholds, built.ports)
+        copy_text, copy_probes = copy_lines(copy, built.ports)
         lines += copy_text
         probes += copy_probes
     stop = max(copy.stop for copy in all_copies)

@@ -7,6 +7,7 @@ import numpy as np
 import scipy.linalg
 
 from . import driver, mna, modal, prima
+from .characterise.measure import RECEIVER_SWITCHES
 from .liberty import LibertyError
 from .nets.net import Net
 
@@ -230,9 +231,8 @@ def time_effective(arc, net, receivers, input_rising, input_slew, driver_kind="t
 
 # current-source driver
 
-# edge progress at which a receiver moves to its second and its third part, and the span of progress
-# over which the sink's rate gives each part's lookup slew
-RECEIVER_SWITCHES = (0.5, 0.8)
+# the span of progress over which the sink's rate gives each receiver part's lookup slew; the parts
+# switch where the characteriser measured them (RECEIVER_SWITCHES)
 RECEIVER_SPANS = ((0.2, 0.5), (0.5, 0.8), (0.5, 0.8))
 RECEIVER_NAMES = {True: ("receiver_capacitance1_rise", "receiver_capacitance2_rise", "receiver_capacitance3_rise"),
                   False: ("receiver_capacitance1_fall", "receiver_capacitance2_fall", "receiver_capacitance3_fall")}
