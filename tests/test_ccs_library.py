@@ -140,9 +140,10 @@ def test_receiver_parts_weighted_by_span_give_the_pin_capacitance(corner_name):
                 if error > worst:
                     worst, where = error, f"{cell.name} {pin.name} {edge}: {weighted:.6g} against {whole:.6g} pF"
     print(f"{pins} input pins, worst {worst:.3%} at {where}")
-    kit_library = load_kit(corner_name)
-    assert pins == sum(pin.direction == "input" for name in library.cells
-                       for pin in kit_library.cell(name).pins.values())
+
+    # every input pin of the kit's cells is checked
+    kit_cells = load_kit(corner_name).cells
+    assert pins == sum(pin.direction == "input" for name in library.cells for pin in kit_cells[name].pins.values())
     assert worst <= RECEIVER_SHARE
 
 
