@@ -70,3 +70,50 @@ def test_grid_module_round_trip(tmp_path):
     assert namespace["grid"]("cell", "Y", "B", "combinational", "typ_1p20V_25C") is None
     with pytest.raises(KeyError, match="no CCS grid"):
         namespace["grid"]("cell", "Y", "A", "combinational", "nokit_corner")
+
+
+def test_inner_axis_keeps_the_kit_ends():
+    axis = ccs_study.inner_axis(0.0186e-9, 2.5074e-9, 7, 1e-9)
+    print(axis)
+    assert axis[0] == 0.0186e-9 and axis[-1] == 2.507e-9 and len(axis) == 7
+
+
+@pytest.mark.parametrize("first, last", [(1e-15, 300.051e-15), (1.00004e-15, 300e-15)])
+def test_inner_axis_end_rounded_outside_is_refused(first, last):
+    # 300.051 rounds up to 300.1 and 1.00004 down to 1.000 at four digits, outside the axis
+    with pytest.raises(ccs_study.CharacteriseError, match="rounds to"):
+        ccs_study.inner_axis(first, last, 11, 1e-15)
+
+
+class OneEdge(Study):
+    """A study of a clear arc: only the falling output has vectors, and every rebuild is 1 ps late."""
+
+    def __init__(self):
+        self.slews, self.loads = [1e-10, 2e-10], [2e-15, 5e-15]
+        self.timing = {(False, slew, load): (100e-12, 50e-12) for slew in self.slews for load in self.loads}
+
+    def rebuilt(self, rising, slew, kept_loads):
+        if rising:
+            raise AssertionError("the rising edge of a clear arc was rebuilt")
+        return [101e-12] * len(self.loads), [50e-12] * len(self.loads)
+
+
+def test_study_of_one_output_edge_judges_that_edge_alone():
+    worst, where = OneEdge().worst([1e-10, 2e-10], [2e-15, 5e-15])
+    # 1 ps against max(5% of 100 ps, 2 ps) = 5 ps
+    assert worst == pytest.approx(0.2) and where[0] is False and where[3] == "delay"
+
+
+def test_saved_grids_replace_their_corners_and_keep_the_rest():
+    present = {("inv", "Y", "A", "combinational"): {"typ_1p20V_25C": ((1.0, 2.0), (3.0, 4.0))},
+               ("ff", "Q", "CLK", "rising_edge"): {"typ_1p20V_25C": ((5.0, 6.0), (7.0, 8.0)),
+                                                   "slow_1p08V_125C": ((9.0, 10.0), (11.0, 12.0))}}
+    saved = {("ff", "Q", "CLK", "rising_edge"): {"slow_1p08V_125C": ([1.5, 2.5], [3.5, 4.5])},
+             ("gate", "GCLK", "CLK", "combinational"): {"fast_1p32V_m40C": ([1.0, 3.0], [2.0, 4.0])}}
+    merged = ccs_study.kept_with(saved, present)
+    assert merged[("inv", "Y", "A", "combinational")] == present[("inv", "Y", "A", "combinational")]
+    assert merged[("ff", "Q", "CLK", "rising_edge")] == {"typ_1p20V_25C": ((5.0, 6.0), (7.0, 8.0)),
+                                                         "slow_1p08V_125C": ([1.5, 2.5], [3.5, 4.5])}
+    assert merged[("gate", "GCLK", "CLK", "combinational")] == {"fast_1p32V_m40C": ([1.0, 3.0], [2.0, 4.0])}
+    # the module's own grids are left as they were
+    assert present[("ff", "Q", "CLK", "rising_edge")]["slow_1p08V_125C"] == ((9.0, 10.0), (11.0, 12.0))

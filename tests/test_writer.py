@@ -12,7 +12,7 @@ from unwound_rc.characterise import load_kit
 from unwound_rc.characterise.model import ArcModel, CellModel, PinModel
 from unwound_rc.characterise.plan import storage_of
 from unwound_rc.liberty import read_library
-from unwound_rc.liberty.writer import WriterError, merge_library, write_fragment
+from unwound_rc.liberty.writer import WriterError, add_currents, merge_library, write_fragment
 
 NS = 1e-9
 PF = 1e-12
@@ -273,3 +273,89 @@ def test_sta_reads_the_condition_without_a_warning(tmp_path, kit_library):
     plain, conditional = clock.split("Condition: SCE")
     assert "^ -> ^ 1000.00:1000.00" in plain and "^ -> ^ 999.00:999.00" in conditional
     assert "v -> v 1000.00:1000.00" in output[output.index("SET_B -> Q_N"):]
+
+
+# CCS vectors added to a fragment that was written without them
+
+def clocked_vectors(arc, scale=1.0):
+    """Vectors of each output edge on the arc's own grid; scale tells two families apart."""
+    vectors = {True: [], False: []}
+    for rising, sign in ((True, 1.0), (False, -1.0)):
+        for slew in arc.slews:
+            for load in arc.loads:
+                peak = scale * 2 * load * 1.2 / 0.2e-9
+                times = np.array([0.0, 0.05e-9, 0.2e-9]) + 0.15e-9 + slew
+                vectors[rising].append(ccs.Vector(slew, load, rising, slew / 0.6 / 2, times,
+                                                  sign * np.array([0.02 * peak, peak, 0.01 * peak])))
+    return vectors
+
+
+def test_added_vectors_match_the_whole_writer(tmp_path):
+    # the plain CLK-Q arc is the second of the model; its conditional twin comes first
+    model = scan_flip_flop_model()
+    plain = model.arcs[1]
+    bare = tmp_path / "bare.lib"
+    write_fragment(model, bare, NS, PF, 1e-6)
+    plain.currents = clocked_vectors(plain)
+    whole = tmp_path / "whole.lib"
+    write_fragment(model, whole, NS, PF, 1e-6)
+    added = add_currents(bare.read_text(), plain, NS, PF, 1e-6)
+    assert added == whole.read_text()
+
+    # added again with other values, the vectors are replaced and not repeated
+    other = ArcModel(plain.pin, plain.related_pin, plain.timing_type, plain.timing_sense,
+                     plain.slews, plain.loads, {})
+    other.currents = clocked_vectors(plain, scale=2.0)
+    again = add_currents(added, other, NS, PF, 1e-6)
+    assert again.count("output_current_rise") == 1 and again != added
+    assert add_currents(again, plain, NS, PF, 1e-6) == whole.read_text()
+
+
+def test_added_vectors_keep_to_their_arc(tmp_path, kit_library):
+    model = scan_flip_flop_model()
+    bare = tmp_path / "cells" / "sg13g2_sdfbbp_1.lib"
+    write_fragment(model, bare, NS, PF, 1e-6)
+    plain = model.arcs[1]
+    plain.currents = clocked_vectors(plain)
+    bare.write_text(add_currents(bare.read_text(), plain, NS, PF, 1e-6))
+    merged = tmp_path / "own.lib"
+    merge_library("unwound_sg13g2_typ_1p20V_25C", kit_library, [bare], merged)
+    cell = read_library(merged).cell("sg13g2_sdfbbp_1")
+    assert set(cell.arc("Q", "CLK", "rising_edge").currents) == {"output_current_rise", "output_current_fall"}
+    assert cell.arc("Q", "CLK", "rising_edge", when="SCE").currents == {}
+    assert cell.arc("Q_N", "CLK", "rising_edge").currents == {}
+
+
+def test_added_vectors_are_refused_without_their_group(tmp_path):
+    model = scan_flip_flop_model()
+    bare = tmp_path / "bare.lib"
+    write_fragment(model, bare, NS, PF, 1e-6)
+    text = bare.read_text()
+
+    conditional = model.arcs[0]
+    conditional.currents = clocked_vectors(conditional)
+    with pytest.raises(WriterError, match="unconditional arcs only"):
+        add_currents(text, conditional, NS, PF, 1e-6)
+
+    # no such arc, no such pin, and an arc with nothing to add
+    missing = ArcModel("Q", "D", "rising_edge", "non_unate", conditional.slews, conditional.loads, {})
+    missing.currents = conditional.currents
+    with pytest.raises(WriterError, match="0 unconditional timing groups of D-Q/rising_edge"):
+        add_currents(text, missing, NS, PF, 1e-6)
+    stray = ArcModel("QQ", "CLK", "rising_edge", "non_unate", conditional.slews, conditional.loads, {})
+    stray.currents = conditional.currents
+    with pytest.raises(WriterError, match="no pin QQ"):
+        add_currents(text, stray, NS, PF, 1e-6)
+    empty = ArcModel("Q", "CLK", "rising_edge", "non_unate", conditional.slews, conditional.loads, {})
+    with pytest.raises(WriterError, match="no CCS vectors to add"):
+        add_currents(text, empty, NS, PF, 1e-6)
+
+    # a fragment with the plain group twice is ambiguous
+    start = text.index("    timing () {\n      related_pin : \"CLK\";\n      timing_sense : non_unate;\n"
+                       "      timing_type : rising_edge;\n      cell_rise")
+    end = text.index("\n    }\n", start) + len("\n    }\n")
+    doubled = text[:end] + text[start:end] + text[end:]
+    plain = model.arcs[1]
+    plain.currents = clocked_vectors(plain)
+    with pytest.raises(WriterError, match="2 unconditional timing groups"):
+        add_currents(doubled, plain, NS, PF, 1e-6)

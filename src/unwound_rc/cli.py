@@ -6,13 +6,13 @@ import time
 from pathlib import Path
 
 from . import driver, kit, layers, mna, modal, prima, ring, stage
-from .characterise import DEFAULT_CELLS, characterise_cell, load_kit
+from .characterise import DEFAULT_CELLS, characterise_cell, characterise_currents, load_kit
 from .characterise.logic import FunctionError
 from .characterise.measure import MeasureError
 from .characterise.plan import PlanError
 from .characterise.simulate import CharacteriseError
 from .liberty import LibertyError
-from .liberty.writer import WriterError, merge_library, write_fragment, write_whole
+from .liberty.writer import WriterError, add_currents, merge_library, write_fragment, write_whole
 from .nets import NetError, SpefError, read_spef, tree, wire
 from .spice import SpiceError, SpicePool
 
@@ -77,6 +77,30 @@ def command_characterise(arguments):
         print(f"merged {len(fragments)} cells into {path}")
     _print_table(models)
     print(f"characterised {len(models)} cells at {corner.name} in {time.monotonic() - started:.0f} s")
+
+
+def command_currents(arguments):
+    """Simulate the CCS vectors of the cells' arcs that have a CCS grid and put them in the fragments."""
+    corner = kit.corner(arguments.corner)
+    kit_library = load_kit(corner.name)
+    header = kit_library.header
+    build = Path(arguments.build) / "currents" / corner.name
+    started = time.monotonic()
+    paths = [fragment_path(arguments.lib_dir, corner.name, cell_name) for cell_name in arguments.cells]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise WriterError(f"no fragment {', '.join(missing)}; characterise the cell first")
+    with SpicePool(build, arguments.workers) as pool:
+        for cell_name, path in zip(arguments.cells, paths):
+            text = path.read_text()
+            for arc in characterise_currents(kit_library, cell_name, corner.name, pool):
+                text = add_currents(text, arc, header.time_unit, header.capacitance_unit, header.current_unit)
+            write_whole(path, text)
+            print(f"wrote the CCS vectors of {cell_name} into {path}")
+    if not arguments.no_merge:
+        path, fragments = merge(arguments.lib_dir, corner.name, kit_library)
+        print(f"merged {len(fragments)} cells into {path}")
+    print(f"simulated the CCS vectors of {len(paths)} cells at {corner.name} in {time.monotonic() - started:.0f} s")
 
 
 def command_merge(arguments):
@@ -239,6 +263,15 @@ def main(argv=None):
     characterise.add_argument("--workers", type=int, default=None)
     characterise.add_argument("--no-merge", action="store_true")
     characterise.set_defaults(run=command_characterise)
+
+    currents = commands.add_parser("currents", help="add the CCS vectors of cells to their fragments at one corner")
+    currents.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    currents.add_argument("--cells", nargs="+", required=True)
+    currents.add_argument("--lib-dir", default="lib")
+    currents.add_argument("--build", default="build")
+    currents.add_argument("--workers", type=int, default=None)
+    currents.add_argument("--no-merge", action="store_true")
+    currents.set_defaults(run=command_currents)
 
     merge_command = commands.add_parser("merge", help="merge a corner's fragments into its library")
     merge_command.add_argument("--corner", default=kit.DEFAULT_CORNER)

@@ -16,7 +16,8 @@ DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset"
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 
-__all__ = ["DEFAULT_CELLS", "CharacteriseError", "PlanError", "characterise_cell", "load_kit"]
+__all__ = ["DEFAULT_CELLS", "CharacteriseError", "PlanError", "characterise_cell", "characterise_currents",
+           "load_kit"]
 
 
 def load_kit(corner_name):
@@ -47,6 +48,35 @@ def reach(axis, other):
     return axis
 
 
+def _current_grid(cell_name, arc, corner_name):
+    """The CCS grid of an arc, or None; a conditional arc leaves its vectors to its unconditional twin."""
+    if arc.when:
+        return None
+    return ccs_grid.grid(cell_name, arc.pin, arc.related_pin, arc.timing_type, corner_name)
+
+
+def characterise_currents(kit_library, cell_name, corner_name, pool, netlist=None, log=print):
+    """The CCS vectors of every arc of a cell that has a CCS grid, as arc models without tables."""
+    header = kit_library.header
+    if header.current_unit is None:
+        raise CharacteriseError(f"{kit_library.path}: no current_unit for the CCS vectors")
+    cell = kit_library.cell(cell_name)
+    chosen = [(arc, _current_grid(cell_name, arc, corner_name)) for arc in cell.arcs
+              if arc.timing_type in DELAY_TYPES]
+    chosen = [(arc, plan_arc(cell, arc), grid) for arc, grid in chosen if grid is not None]
+    if not chosen:
+        raise CharacteriseError(f"{cell_name} has no arc with a CCS grid at {corner_name}")
+    bench = CellBench(corner_name, cell_name, input_pins(cell), Thresholds.from_header(header), pool, netlist)
+    models = []
+    for arc, plan, grid in chosen:
+        log(f"{cell_name} {plan.key}: CCS {len(grid[0])} x {len(grid[1])}")
+        model = ArcModel(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, list(grid[0]),
+                         list(grid[1]), {}, when=arc.when)
+        model.currents = CurrentBench(bench, plan).family(*grid, header)
+        models.append(model)
+    return models
+
+
 def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, log=print):
     """Measure the delay arcs and pin capacitances of one kit cell."""
     header = kit_library.header
@@ -71,7 +101,7 @@ def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, l
         # an arc with CCS vectors has tables out to the vectors' end points, so that each vector
         # can be held to them; an end inside the kit's axis adds nothing, because a point a
         # fraction of a picosecond from another turns the lookup's end slope into noise
-        grid = ccs_grid.grid(cell_name, arc.pin, arc.related_pin, arc.timing_type, corner_name)
+        grid = _current_grid(cell_name, arc, corner_name)
         if grid is not None:
             slews = reach(slews, grid[0])
             loads = reach(loads, grid[1])

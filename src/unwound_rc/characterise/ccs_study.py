@@ -12,7 +12,7 @@ import numpy as np
 
 from .. import ccs, kit
 from ..spice import SpicePool
-from . import _start_grid, load_kit
+from . import _start_grid, ccs_grid, load_kit
 from .currents import CurrentBench
 from .measure import Thresholds
 from .plan import input_pins, plan_arc
@@ -23,6 +23,12 @@ DENSE_SLEWS = 19
 DENSE_LOADS = 29
 FIRST_LOAD = 0.5e-15
 LAST_LOAD = 600e-15
+# the family of a sequential arc, whose copies each take a deck of their own: both axes from the
+# kit template's first to its last index, so that the kept grid adds no point to the delay
+# tables; the output stage sees the clock through the cell's own inverters, so few slews are
+# simulated
+SEQUENTIAL_SLEWS = 7
+SEQUENTIAL_LOADS = 11
 
 # a dropped point must be rebuilt within this share of the stage bound, max(5%, 2 ps)
 GRID_SHARE = 0.5
@@ -39,6 +45,17 @@ def dense_axis(first, last, count, unit):
     """A geometric axis with each point rounded to four significant digits of its unit (a power of ten)."""
     exponent = round(math.log10(unit))
     return [float(f"{value / unit:.4g}e{exponent}") for value in np.geomspace(first, last, count)]
+
+
+def inner_axis(first, last, count, unit):
+    """A dense axis whose rounded ends lie within first and last, else refused.
+
+    An end rounded outside the kit template's axis would add a point to the delay tables.
+    """
+    axis = dense_axis(first, last, count, unit)
+    if axis[0] < first * (1 - 1e-12) or axis[-1] > last * (1 + 1e-12):
+        raise CharacteriseError(f"axis {first:.6g} to {last:.6g} rounds to {axis[0]:.6g} to {axis[-1]:.6g}")
+    return axis
 
 
 def ratio(found, expected):
@@ -67,7 +84,8 @@ class Study:
     def worst(self, kept_slews, kept_loads):
         """Largest error of a delay or slew over the dense family, as a share of the stage bound, and where."""
         worst, where = 0.0, None
-        for rising in (True, False):
+        # a clear or preset arc has one output edge
+        for rising in sorted({key[0] for key in self.timing}, reverse=True):
             at = {slew: self.rebuilt(rising, slew, kept_loads) for slew in kept_slews}
             for slew in self.slews:
                 if slew in at:
@@ -119,10 +137,15 @@ def current_bench(cell_name, pin, related_pin, timing_type, corner_name, pool):
     thresholds = Thresholds.from_header(header)
     bench = CellBench(corner_name, cell_name, input_pins(cell), thresholds, pool)
     plan = plan_arc(cell, arc)
-    template_slews, _ = _start_grid(arc, header)
-    slews = dense_axis(template_slews[0], template_slews[-1], DENSE_SLEWS, 1e-9)
-    loads = dense_axis(FIRST_LOAD, LAST_LOAD, DENSE_LOADS, 1e-15)
-    return CurrentBench(bench, plan), header, slews, loads
+    template_slews, template_loads = _start_grid(arc, header)
+    currents = CurrentBench(bench, plan)
+    if currents.sequential:
+        slews = inner_axis(template_slews[0], template_slews[-1], SEQUENTIAL_SLEWS, 1e-9)
+        loads = inner_axis(template_loads[0], template_loads[-1], SEQUENTIAL_LOADS, 1e-15)
+    else:
+        slews = dense_axis(template_slews[0], template_slews[-1], DENSE_SLEWS, 1e-9)
+        loads = dense_axis(FIRST_LOAD, LAST_LOAD, DENSE_LOADS, 1e-15)
+    return currents, header, slews, loads
 
 
 def simulate(cell_name, pin, related_pin, timing_type, corner_name, pool, log=print):
@@ -152,7 +175,8 @@ def choose(dense, share=GRID_SHARE, log=print):
     log(f"time points per vector: median {np.median(points):.0f}, largest {max(points)}")
     study = Study(vectors, dense["timing"], dense["slews"], dense["loads"], dense["vdd"], dense["thresholds"])
     kept_slews, kept_loads, worst, where = study.choose(share, log)
-    kept_points = [len(vectors[(rising, slew, load)].times) for rising in (True, False)
+    edges = sorted({key[0] for key in vectors}, reverse=True)
+    kept_points = [len(vectors[(rising, slew, load)].times) for rising in edges
                    for slew in kept_slews for load in kept_loads]
     log(f"kept {len(kept_slews)} x {len(kept_loads)}, worst {worst:.3f} of the bound at "
         f"{'rising' if where[0] else 'falling'} {where[3]}, {where[1] * 1e12:.4g} ps and {where[2] * 1e15:.4g} fF; "
@@ -187,8 +211,14 @@ def write_grids(grids, path=GRID_FILE):
     path.write_text("\n".join(lines))
 
 
-def result_path(build, corner_name, cell_name):
-    return Path(build) / "ccs_study" / corner_name / cell_name / "grid.json"
+def study_folder(build, corner_name, arc):
+    """The folder of one arc's study; a cell may have several arcs with CCS vectors."""
+    cell_name, pin, related_pin, timing_type = arc
+    return Path(build) / "ccs_study" / corner_name / f"{cell_name}_{related_pin}_{pin}_{timing_type}"
+
+
+def result_path(build, corner_name, arc):
+    return study_folder(build, corner_name, arc) / "grid.json"
 
 
 def collect(build):
@@ -199,6 +229,14 @@ def collect(build):
         key = tuple(saved["arc"])
         grids.setdefault(key, {})[saved["corner"]] = (saved["slews"], saved["loads"])
     return grids
+
+
+def kept_with(grids, present=None):
+    """The grids of the module now, with those of the saved runs in place of an arc's corners."""
+    merged = {key: dict(by_corner) for key, by_corner in (ccs_grid.GRIDS if present is None else present).items()}
+    for key, by_corner in grids.items():
+        merged.setdefault(key, {}).update(by_corner)
+    return merged
 
 
 def main(argv=None):
@@ -215,7 +253,8 @@ def main(argv=None):
     again.add_argument("--corner", default=kit.DEFAULT_CORNER)
     again.add_argument("--share", type=float, default=GRID_SHARE)
     again.add_argument("--build", default="build")
-    write = commands.add_parser("write", help="write the grid module from the grids that the runs saved")
+    write = commands.add_parser("write", help="write the grid module from the grids that the runs saved, "
+                                                "keeping the arcs and corners that no run saved")
     write.add_argument("--build", default="build")
     arguments = parser.parse_args(argv)
 
@@ -224,13 +263,15 @@ def main(argv=None):
         if not grids:
             print(f"ccs study: no saved grid under {arguments.build}")
             return 1
-        write_grids(grids)
-        print(f"wrote {GRID_FILE} with {sum(len(value) for value in grids.values())} grids")
+        merged = kept_with(grids)
+        write_grids(merged)
+        print(f"wrote {GRID_FILE} with {sum(len(value) for value in merged.values())} grids, "
+              f"{sum(len(value) for value in grids.values())} of them from the saved runs")
         return 0
 
     cell_name, pin, related_pin, timing_type = arguments.arc
     corner = kit.corner(arguments.corner)
-    folder = Path(arguments.build) / "ccs_study" / corner.name / cell_name
+    folder = study_folder(arguments.build, corner.name, arguments.arc)
     waves_path = folder / "waves.pickle"
     try:
         # keep the waveforms, so that the grid can be chosen again without simulating
@@ -249,7 +290,7 @@ def main(argv=None):
         print(f"ccs study: {error}")
         return 1
     saved = {"arc": arguments.arc, "corner": corner.name, "share": arguments.share, "slews": slews, "loads": loads}
-    path = result_path(arguments.build, corner.name, cell_name)
+    path = result_path(arguments.build, corner.name, arguments.arc)
     path.write_text(json.dumps(saved, indent=1) + "\n")
     print(f"saved {path}")
     return 0

@@ -11,8 +11,6 @@ OUTPUT = "currents.txt"
 # largest step: the trapezoidal charge of a current sampled at 20 ps missed the output by
 # more than 0.1 ps on slow edges into small loads
 STEP = 5e-12
-# load on outputs other than the measured one, as in the delay runs
-OTHER_LOAD = 1e-15
 # a vector ends where the output has settled to 0.01% of the swing, which takes about nine
 # time constants; sg13g2_dlhq_1 at slow_1p08V_125C into 600 fF has one of 2.7 ns
 SETTLE_RESISTANCE = 70e3
@@ -32,16 +30,29 @@ class CurrentBench:
     def __init__(self, bench, plan):
         self.bench = bench
         self.plan = plan
-        for rising, cases in plan.cases.items():
-            if len(cases) != 1:
-                raise CharacteriseError(f"{bench.cell} {plan.key}: {len(cases)} side states for the "
-                                        f"{'rising' if rising else 'falling'} output, and CCS takes one")
+        # a clear or preset arc measures one output edge
+        self.edges = sorted((rising for rising, cases in plan.cases.items() if cases), reverse=True)
+        if not self.edges:
+            raise CharacteriseError(f"{bench.cell} {plan.key}: no side state for either output edge")
+
+    @property
+    def sequential(self):
+        """True when the arc's cases have setting-up edges before the measured one.
+
+        A copy of such an arc waits for its setting-up edges under its own load, so copies whose
+        loads differ move at different times, and every move shortens the step of the whole deck.
+        Each slew and load of such an arc gets a deck of its own: a deck of 58 copies of
+        sg13g2_dfrbp_2 did not finish in 20 minutes, and one of 22 copies of sg13g2_dllrq_1, with
+        no edge that waits, ran past 4 minutes.
+        """
+        return any(len(case.events) > 1 for cases in self.plan.cases.values() for case in cases)
 
     def deck(self, slew, loads):
         bench = self.bench
         lines, probes, copies = [], [], []
         stop = 0.0
-        for rising in sorted(self.plan.cases, reverse=True):
+        for rising in self.edges:
+            # the first side state of each edge, which the stage benches time as well
             case = self.plan.cases[rising][0]
             for load in loads:
                 copy = Copy(f"c{len(copies)}", case, slew, load)
@@ -86,7 +97,9 @@ class CurrentBench:
                 lines += [f"v{copy.name}_probe {copy.name}_out {copy.name}_load 0",
                           f"c{copy.name}_load {copy.name}_load 0 {copy.load:.6e}"]
             else:
-                lines.append(f"c{node} {node} 0 {OTHER_LOAD:.3e}")
+                # every output carries the same load, as in the delay runs: Q of sg13g2_dfrbp_2 into
+                # 46 fF at 18.6 ps came 17.5 ps later than its table with Q_N at 1 fF instead
+                lines.append(f"c{node} {node} 0 {copy.load:.6e}")
         return lines
 
     def family(self, slews, loads, header, timing=None):
@@ -98,19 +111,29 @@ class CurrentBench:
         return self.extract(self.simulate(slews, loads), header, timing)
 
     def simulate(self, slews, loads):
-        """Run a deck for each slew; each result pairs the deck's name and copies with its waveforms."""
+        """Run a deck for each slew, or for each slew and load of a sequential arc.
+
+        Each result pairs the deck's name and copies with its waveforms, in the order of slews
+        and then loads.
+        """
         jobs, layouts = [], []
+        stem = f"{self.bench.cell}_ccs_{self.plan.related_pin}_{self.plan.pin}"
         for index, slew in enumerate(slews):
-            text, copies = self.deck(slew, loads)
-            name = f"{self.bench.cell}_ccs_{self.plan.related_pin}_{self.plan.pin}_{index}"
-            jobs.append(Job(name, text, [OUTPUT]))
-            layouts.append(copies)
-        results = self.bench.pool.run(jobs, 1 + 3 * len(self.plan.cases) * len(loads))
+            if self.sequential:
+                decks = [(f"{stem}_{index}_{number}", [load]) for number, load in enumerate(loads)]
+            else:
+                decks = [(f"{stem}_{index}", loads)]
+            for name, deck_loads in decks:
+                text, copies = self.deck(slew, deck_loads)
+                jobs.append(Job(name, text, [OUTPUT]))
+                layouts.append(copies)
+        per_deck = 1 if self.sequential else len(loads)
+        results = self.bench.pool.run(jobs, 1 + 3 * len(self.edges) * per_deck)
         return [(job.name, copies, result[OUTPUT]) for job, copies, result in zip(jobs, layouts, results)]
 
     def extract(self, runs, header, timing=None):
         """Vectors of each output edge from the waveforms of simulate."""
-        found = {rising: [] for rising in self.plan.cases}
+        found = {rising: [] for rising in self.edges}
         for name, copies, data in runs:
             for number, (copy, start) in enumerate(copies):
                 columns = data[:, 1 + 3 * number:4 + 3 * number]

@@ -87,6 +87,8 @@ def _receiver_group(pin, time_unit, capacitance_unit, indent):
 
 
 def _current_group(rising, vectors, time_unit, capacitance_unit, current_unit, indent):
+    # the time points and currents take most of a library with CCS tables, so they are written
+    # without a space after each comma, which keeps a corner library 6% smaller
     pad = " " * indent
     lines = [f"{pad}output_current_{'rise' if rising else 'fall'} () {{"]
     for vector in vectors:
@@ -94,8 +96,8 @@ def _current_group(rising, vectors, time_unit, capacitance_unit, current_unit, i
                   f"{pad}    reference_time : {_time(vector.reference_time, time_unit)};",
                   f'{pad}    index_1 ("{_number(vector.slew / time_unit)}");',
                   f'{pad}    index_2 ("{_number(vector.load / capacitance_unit)}");',
-                  f'{pad}    index_3 ("' + ", ".join(_time(value, time_unit) for value in vector.times) + '");',
-                  f'{pad}    values ("' + ", ".join(_measured(value / current_unit) for value in vector.currents)
+                  f'{pad}    index_3 ("' + ",".join(_time(value, time_unit) for value in vector.times) + '");',
+                  f'{pad}    values ("' + ",".join(_measured(value / current_unit) for value in vector.currents)
                   + '");',
                   f"{pad}  }}"]
     lines.append(f"{pad}}}")
@@ -200,6 +202,59 @@ def write_fragment(model, path, time_unit, capacitance_unit, current_unit=None):
         lines += ["  " + line for line in group.strip().splitlines()]
     lines.append("}")
     write_whole(path, "\n".join(lines) + "\n")
+
+
+def _timing_groups(lines, pin):
+    """(start, end) line numbers of each timing group of a pin in a fragment as write_fragment writes it."""
+    try:
+        first = lines.index(f"  pin ({pin}) {{")
+    except ValueError:
+        raise WriterError(f"no pin {pin} in the fragment") from None
+    groups, start = [], None
+    for number in range(first + 1, len(lines)):
+        line = lines[number]
+        if line == "  }":
+            break
+        if line == "    timing () {":
+            start = number
+        elif line == "    }" and start is not None:
+            groups.append((start, number))
+            start = None
+    return groups
+
+
+def add_currents(text, arc, time_unit, capacitance_unit, current_unit):
+    """A fragment's text with the CCS vectors of one unconditional arc put in its timing group.
+
+    The vectors take the place that write_fragment gives them, after the arc's tables, and
+    replace any the group held. The arc is found by its pin, related pin and timing type.
+    """
+    if getattr(arc, "when", None):
+        raise WriterError(f"{arc.key}: CCS vectors are added to unconditional arcs only")
+    lines = text.rstrip("\n").split("\n")
+    head = [f'      related_pin : "{arc.related_pin}";', f"      timing_type : {arc.timing_type};"]
+    found = []
+    for start, end in _timing_groups(lines, arc.pin):
+        body = lines[start + 1:end]
+        if all(line in body for line in head) and not any(line.startswith("      when : ") for line in body):
+            found.append((start, end))
+    if len(found) != 1:
+        raise WriterError(f"{len(found)} unconditional timing groups of {arc.key} in the fragment")
+    start, end = found[0]
+
+    # keep the group's lines up to its first CCS group, which runs to the group's end
+    body = lines[start:end]
+    for number, line in enumerate(body):
+        if line.startswith("      output_current_"):
+            body = body[:number]
+            break
+    added = []
+    for rising in (True, False):
+        if rising in arc.currents:
+            added += _current_group(rising, arc.currents[rising], time_unit, capacitance_unit, current_unit, 6)
+    if not added:
+        raise WriterError(f"{arc.key}: no CCS vectors to add")
+    return "\n".join(lines[:start] + body + added + lines[end:]) + "\n"
 
 
 def write_whole(path, text):
