@@ -29,6 +29,7 @@ rebuild: setup
 	$(PYTHON) -m unwound_rc.cli characterise --corner typ_1p20V_25C --cells $(SAMPLE_CELLS) \
 		--lib-dir build/lib --build build --no-merge
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m unwound_rc.stage_bench decks --out build/benches
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m unwound_rc.sequential_bench decks --out build/benches
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m unwound_rc.ring_bench decks --out build/benches
 
 signoff:

@@ -4,7 +4,8 @@ import random
 
 import pytest
 
-from unwound_rc import mna, modal, prima, ring_bench, stage_bench
+from unwound_rc import mna, modal, prima, ring_bench, sequential_bench, stage_bench
+from unwound_rc.characterise import load_kit
 from unwound_rc.nets import Net
 
 ORDERS = ("reversed", "shuffled")
@@ -91,3 +92,11 @@ def test_ring_deck_is_the_same_with_nodes_in_another_order(name, nodes_in_anothe
     print(f"writing {name} with the nodes of every net {nodes_in_another_order}")
     committed = (ring_bench.DECK_DIR / f"{name}.sp").read_text()
     assert ring_bench.deck(ring_bench.CASES[name]) == committed
+
+
+@pytest.mark.parametrize("nodes_in_another_order", ORDERS, indirect=True)
+def test_sequential_deck_is_the_same_with_nodes_in_another_order(nodes_in_another_order):
+    print(f"writing {sequential_bench.NAME} with the nodes of its wire {nodes_in_another_order}")
+    committed = (sequential_bench.DECK_DIR / f"{sequential_bench.NAME}.sp").read_text()
+    written, _, _ = sequential_bench.deck(load_kit(stage_bench.DRAWN_CORNER), stage_bench.drawn_thresholds())
+    assert written == committed
