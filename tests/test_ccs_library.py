@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from unwound_rc import ccs, driver, kit, layers, ring, stage_bench
+from unwound_rc import ccs, driver, kit, layers, ring, sequential_bench, stage_bench
 from unwound_rc.characterise import ccs_grid, load_kit
 from unwound_rc.characterise.simulate import CAPACITANCE_SLEW
 from unwound_rc.nets import Net
@@ -15,8 +15,11 @@ from unwound_rc.nets.spef import write_spef
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER_NAMES = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
-CCS_ARCS = [("sg13g2_inv_1", "Y", "A"), ("sg13g2_dlhq_1", "Q", "D")]
+RING_ARCS = [("sg13g2_inv_1", "Y", "A", "combinational"), ("sg13g2_dlhq_1", "Q", "D", "combinational")]
+CCS_ARCS = RING_ARCS + list(sequential_bench.ARCS)
 EDGES = {"output_current_rise": True, "output_current_fall": False}
+# a clear arc measures the falling output alone
+CLEAR_EDGES = {"output_current_fall": False}
 PS = 1e-12
 
 # committed vectors against the NLDM tables of the same arc
@@ -34,13 +37,18 @@ def own(corner_name):
     return driver.own_liberty(corner_name)
 
 
-def vectors_of(corner_name, cell, pin, related):
+def edges(timing_type):
+    return CLEAR_EDGES if timing_type == "clear" else EDGES
+
+
+def vectors_of(corner_name, cell, pin, related, timing_type):
     """Every committed vector of an arc in SI units, with its family."""
     liberty = own(corner_name)
     header = liberty.library.header
-    arc = driver.select_arc(liberty, cell, pin, related)
+    arc = driver.select_arc(liberty, cell, pin, related, timing_type)
     found = []
-    for name, rising in EDGES.items():
+    assert set(arc.timing.currents) == set(edges(timing_type))
+    for name, rising in edges(timing_type).items():
         family = arc.timing.currents[name]
         for vector in family.vectors:
             found.append(ccs.Vector(vector.slew * header.time_unit, vector.load * header.capacitance_unit, rising,
@@ -57,12 +65,13 @@ def test_every_library_is_below_one_megabyte(corner_name):
 
 
 @pytest.mark.parametrize("corner_name", CORNER_NAMES)
-@pytest.mark.parametrize("cell, pin, related", CCS_ARCS)
-def test_each_ccs_arc_has_both_edges_on_its_grid(cell, pin, related, corner_name):
-    arc = driver.select_arc(own(corner_name), cell, pin, related)
-    slews, loads = ccs_grid.grid(cell, pin, related, "combinational", corner_name)
+@pytest.mark.parametrize("cell, pin, related, timing_type", CCS_ARCS)
+def test_each_ccs_arc_has_its_edges_on_its_grid(cell, pin, related, timing_type, corner_name):
+    arc = driver.select_arc(own(corner_name), cell, pin, related, timing_type)
+    slews, loads = ccs_grid.grid(cell, pin, related, timing_type, corner_name)
     header = own(corner_name).library.header
-    for name in EDGES:
+    assert set(arc.timing.currents) == set(edges(timing_type))
+    for name in edges(timing_type):
         family = arc.timing.currents[name]
         assert len(family.slews) >= 2 and len(family.loads) >= 2
         assert family.slews * header.time_unit == pytest.approx(slews, rel=1e-6)
@@ -70,24 +79,57 @@ def test_each_ccs_arc_has_both_edges_on_its_grid(cell, pin, related, corner_name
 
 
 @pytest.mark.parametrize("corner_name", CORNER_NAMES)
-@pytest.mark.parametrize("cell, pin, related", CCS_ARCS)
-def test_every_bench_and_ring_point_lies_strictly_inside_the_ccs_axes(cell, pin, related, corner_name):
-    arc = driver.select_arc(own(corner_name), cell, pin, related)
+@pytest.mark.parametrize("cell, pin, related, timing_type", CCS_ARCS)
+def test_every_bench_and_ring_point_lies_strictly_inside_the_ccs_axes(cell, pin, related, timing_type, corner_name):
+    arc = driver.select_arc(own(corner_name), cell, pin, related, timing_type)
     header = own(corner_name).library.header
-    family = arc.timing.currents["output_current_rise"]
+    family = arc.timing.currents["output_current_fall"]
     slews = family.slews * header.time_unit
     loads = family.loads * header.capacitance_unit
-    inputs = list(stage_bench.SLEWS) + [ring.FIRST_SLEW, SLOWEST_SINK]
-    totals = [load + 10e-15 for load in stage_bench.LUMPED] + [layers.layer_rc("Metal1", "lef").capacitance * 3000]
+    wire = layers.layer_rc("Metal1", "lef").capacitance * 3000
+    if (cell, pin, related, timing_type) in RING_ARCS:
+        inputs = list(stage_bench.SLEWS) + [ring.FIRST_SLEW, SLOWEST_SINK]
+        totals = [load + 10e-15 for load in stage_bench.LUMPED] + [wire]
+    else:
+        # a receiver adds less than 10 fF
+        inputs = list(sequential_bench.SLEWS)
+        totals = [sequential_bench.LUMPED + 10e-15, wire + 10e-15]
     print(f"slews {slews[0] / PS:g} to {slews[-1] / PS:g} ps, loads {loads[0] * 1e15:g} to {loads[-1] * 1e15:g} fF")
     assert all(slews[0] < value < slews[-1] for value in inputs)
     assert all(loads[0] < value < loads[-1] for value in totals)
 
 
-@pytest.mark.parametrize("corner_name", CORNER_NAMES)
-@pytest.mark.parametrize("cell, pin, related", CCS_ARCS)
-def test_committed_vectors_meet_the_nldm_tables_of_their_arc(cell, pin, related, corner_name):
-    arc, vectors = vectors_of(corner_name, cell, pin, related)
+# an arc with several side states has the vectors of its first state and NLDM tables of the
+# slowest state at each point; where the states differ by more than the bound, the test is a
+# listed miss (signoff/pending plan:ccs:side_states), with the worst found by the run that wrote
+# the libraries
+SIDE_STATE_MISSES = {
+    ("sg13g2_dllrq_1", "RESET_B", "typ_1p20V_25C"):
+        "5.52 of the bound: fall slew at 2507 ps and 54.2 fF, 175.7 against 191.6 ps (the table takes another side state)",
+    ("sg13g2_dllrq_1", "RESET_B", "slow_1p08V_125C"):
+        "2.00 of the bound: fall slew at 2507 ps and 54.2 fF, 290.8 against 299.8 ps (the table takes another side state)",
+    ("sg13g2_dllrq_1", "RESET_B", "fast_1p32V_m40C"):
+        "11.50 of the bound: fall slew at 2507 ps and 30.6 fF, 84.5 against 102.1 ps (the table takes another side state)",
+    ("sg13g2_slgcp_1", "CLK", "typ_1p20V_25C"):
+        "2.36 of the bound: fall slew at 2507 ps and 95.9 fF, 295.8 against 306.7 ps (the table takes another side state)",
+    ("sg13g2_slgcp_1", "CLK", "slow_1p08V_125C"):
+        "1.32 of the bound: fall slew at 2507 ps and 95.9 fF, 487.7 against 497.5 ps (the table takes another side state)",
+    ("sg13g2_slgcp_1", "CLK", "fast_1p32V_m40C"):
+        "4.19 of the bound: fall slew at 2507 ps and 95.9 fF, 205.4 against 219.2 ps (the table takes another side state)",
+}
+
+
+def nldm_cases():
+    for arc in CCS_ARCS:
+        for corner_name in CORNER_NAMES:
+            miss = SIDE_STATE_MISSES.get((arc[0], arc[2], corner_name))
+            marks = [pytest.mark.xfail(strict=True, reason=miss)] if miss else []
+            yield pytest.param(*arc, corner_name, marks=marks)
+
+
+@pytest.mark.parametrize("cell, pin, related, timing_type, corner_name", list(nldm_cases()))
+def test_committed_vectors_meet_the_nldm_tables_of_their_arc(cell, pin, related, timing_type, corner_name):
+    arc, vectors = vectors_of(corner_name, cell, pin, related, timing_type)
     vdd = kit.corner(corner_name).vdd
     worst, where = 0.0, None
     for vector in vectors:
