@@ -325,14 +325,30 @@ output delivers into a pure load capacitor after an ideal input ramp, as
 ``output_current_rise`` and ``output_current_fall`` groups. The current-source
 stage driver reads them, and so do OpenSTA's ``prima`` and ``ccs_ceff``.
 
+The arcs of the sequential stage bench carry them too: sg13g2_dfrbp_2 CLK to
+Q, sg13g2_sdfbbp_1 CLK to Q (the arc without ``when``; its conditional twin
+keeps NLDM alone), sg13g2_dllrq_1 GATE_N to Q and RESET_B to Q (one output
+edge, as its tables) and sg13g2_slgcp_1 CLK to GCLK.
+
 One deck (``src/unwound_rc/spice/ccs.sp``) holds a copy of the cell for every
 load and output edge of one input slew, each with its own input source and a
 0 V source between the output and its load capacitor, and the other outputs
-loaded with 1 fF as in the delay runs. The step is at most 5 ps and
-``reltol=1e-5``, and every copy runs until its output has settled, which
+loaded with the same capacitor, as in the delay runs. The step is at most 5 ps
+and ``reltol=1e-5``, and every copy runs until its output has settled, which
 takes 2 ns plus 70 kohm times its load. The copies of one slew share their
 reference time, because the input ramp is ideal and starts at the same time in
 every copy.
+
+A sequential arc sets its cell up with edges before the measured one, as the
+delay runs do, and a setting-up edge after which the output may switch waits
+40 kohm times the load. Copies whose loads differ then move at different
+times, and each move shortens the step of the whole deck: a deck of 58
+copies of sg13g2_dfrbp_2 did not finish in 20 minutes on one worker. Each slew
+and load of such an arc therefore gets a deck of its own with one copy of
+each output edge. Each edge takes the first side state of the characteriser's
+plan, the state that the sequential stage bench times, and other outputs carry
+the measured load: with Q_N at 1 fF instead, sg13g2_dfrbp_2 CLK to Q rising
+into 46.4 fF at 18.6 ps came out 291.5 ps against the table's 274.0 ps.
 
 Each vector is cut from its copy's current as follows:
 
@@ -389,9 +405,15 @@ typ_1p20V_25C, came out 5.6 ps early (80.0 against 85.6 ps). Where several
 pairs of loads bracket the present time, the rebuild takes the pair nearest
 in load order to the one it used at the level before.
 
+The family of a sequential arc, whose copies each take a deck of their own,
+is smaller: 7 slews and 11 loads, both geometric between the first and last
+index of the kit's template (18.6 ps to 2.507 ns, and 1 fF to 300 fF, or to
+600 fF for sg13g2_dfrbp_2), so that the kept grid adds no point to the delay
+tables. The same rule chooses its grid.
+
 The grids in ``ccs_grid.py`` come from study runs on one machine with two
-workers each, while other runs shared its eight cores, so the times are
-rough. The dense family's own error is that of each vector rebuilt at its own
+workers each (three for the sequential arcs, one or two for some of them),
+while other runs shared its eight cores, so the times are rough. The dense family's own error is that of each vector rebuilt at its own
 load and slew; the worst is that of the kept grid over every judged dense
 point.
 
@@ -447,9 +469,115 @@ point.
      - 6 x 7
      - 0.461 (rising slew, 2507 ps, 4.88 fF)
      - 2572
+   * - sg13g2_dfrbp_2 CLK to Q
+     - typ_1p20V_25C
+     - 925 s
+     - 0.050
+     - 5 x 9
+     - 0.454 (falling delay, 95.37 ps, 1.896 fF)
+     - 2891
+   * - sg13g2_dfrbp_2 CLK to Q
+     - slow_1p08V_125C
+     - 527 s
+     - 0.048
+     - 5 x 9
+     - 0.376 (rising slew, 18.6 ps, 3.594 fF)
+     - 3047
+   * - sg13g2_dfrbp_2 CLK to Q
+     - fast_1p32V_m40C
+     - 366 s
+     - 0.123
+     - 6 x 9
+     - 0.252 (falling slew, 1107 ps, 6.815 fF)
+     - 3365
+   * - sg13g2_dllrq_1 GATE_N to Q
+     - typ_1p20V_25C
+     - 249 s
+     - 0.048
+     - 5 x 8
+     - 0.442 (rising delay, 95.37 ps, 3.129 fF)
+     - 2644
+   * - sg13g2_dllrq_1 GATE_N to Q
+     - slow_1p08V_125C
+     - 95 s
+     - 0.047
+     - 5 x 8
+     - 0.342 (falling slew, 2507 ps, 54.2 fF)
+     - 2830
+   * - sg13g2_dllrq_1 GATE_N to Q
+     - fast_1p32V_m40C
+     - 139 s
+     - 0.049
+     - 6 x 7
+     - 0.459 (rising slew, 18.6 ps, 3.129 fF)
+     - 2768
+   * - sg13g2_dllrq_1 RESET_B to Q
+     - typ_1p20V_25C
+     - 147 s
+     - 0.046
+     - 6 x 9
+     - 0.310 (falling delay, 1107 ps, 169.6 fF)
+     - 1748
+   * - sg13g2_dllrq_1 RESET_B to Q
+     - slow_1p08V_125C
+     - 58 s
+     - 0.044
+     - 6 x 9
+     - 0.309 (falling slew, 42.12 ps, 1.769 fF)
+     - 1779
+   * - sg13g2_dllrq_1 RESET_B to Q
+     - fast_1p32V_m40C
+     - 70 s
+     - 0.047
+     - 7 x 8
+     - 0.408 (falling slew, 42.12 ps, 3.129 fF)
+     - 1930
+   * - sg13g2_sdfbbp_1 CLK to Q
+     - typ_1p20V_25C
+     - 1133 s
+     - 0.048
+     - 5 x 8
+     - 0.341 (rising delay, 95.37 ps, 3.129 fF)
+     - 2549
+   * - sg13g2_sdfbbp_1 CLK to Q
+     - slow_1p08V_125C
+     - 513 s
+     - 0.044
+     - 5 x 8
+     - 0.311 (falling slew, 18.6 ps, 95.87 fF)
+     - 2737
+   * - sg13g2_sdfbbp_1 CLK to Q
+     - fast_1p32V_m40C
+     - 507 s
+     - 0.048
+     - 6 x 8
+     - 0.327 (falling delay, 18.6 ps, 169.6 fF)
+     - 2911
+   * - sg13g2_slgcp_1 CLK to GCLK
+     - typ_1p20V_25C
+     - 111 s
+     - 0.048
+     - 6 x 9
+     - 0.371 (falling delay, 2507 ps, 169.6 fF)
+     - 3898
+   * - sg13g2_slgcp_1 CLK to GCLK
+     - slow_1p08V_125C
+     - 108 s
+     - 0.045
+     - 6 x 9
+     - 0.389 (rising slew, 95.37 ps, 1.769 fF)
+     - 4014
+   * - sg13g2_slgcp_1 CLK to GCLK
+     - fast_1p32V_m40C
+     - 156 s
+     - 0.049
+     - 6 x 9
+     - 0.416 (falling delay, 2507 ps, 169.6 fF)
+     - 3863
 
 The latch's edge comes after its internal stages, so its current changes
-little with the input slew and five or six slews serve. The inverter's
+little with the input slew and five or six slews serve, and so it is for the
+clock, gate, clear and clock-gate arcs of the sequential cells. The inverter's
 current follows its input, and its slew axis has to stay dense. An earlier
 trial of the rule at 0.2 of the bound, on a 13 x 21 family of the inverter at
 typ with an earlier start rule, kept 13 x 18 of its points, which would have
@@ -491,14 +619,34 @@ capacitance at 50 ps
 corner library size                                        below 1 MB
 =========================================================  ===================
 
-The libraries that these runs wrote are 530 KB at typ_1p20V_25C, 617 KB at
-slow_1p08V_125C and 507 KB at fast_1p32V_m40C, against 152 to 164 KB without
-the CCS and receiver tables. The inverter's fragment takes most of it (301 KB
-of the typ fragment and 384 KB at slow, where its grid is 16 x 14). The tests of
-``tests/test_ccs_library.py`` on these libraries gave a worst vector against
-the NLDM tables of 0.57 of max(1.5%, 1 ps) (sg13g2_inv_1 rising delay at
-372 ps and 8.1 fF at typ_1p20V_25C, 135.17 against 134.03 ps), and a worst
-receiver sum of 0.005% off the pin capacitance, which review row K5 explains.
+The corner libraries with all nine cells and the CCS vectors of the seven
+arcs above are 865 KB at typ_1p20V_25C, 951 KB at slow_1p08V_125C and
+871 KB at fast_1p32V_m40C. The inverter's fragment takes the largest share
+(384 KB at slow, where its grid is 16 x 14), and the five sequential arcs
+take 295 to 319 KB of each library. The time points and currents of a vector
+are written without a space after each comma, which took 37 KB off the
+slow_1p08V_125C library before the sequential arcs were added; the writer's
+change was applied to the committed fragments of sg13g2_inv_1 and
+sg13g2_dlhq_1 by the same rewrite of those lines, and the ``rebuilt`` check
+of ``signoff`` holds the typ_1p20V_25C fragments of both to a fresh
+characterisation.
+
+The tests of ``tests/test_ccs_library.py`` on these libraries hold every
+committed vector to the NLDM tables of its arc. The arcs with one side state
+of each edge, and sg13g2_sdfbbp_1, whose states differ little at its output,
+came within 0.67 of max(1.5%, 1 ps) (sg13g2_dfrbp_2 falling delay at 489 ps
+and 3.59 fF at typ_1p20V_25C, 319.63 against 316.44 ps). The vectors of
+sg13g2_dllrq_1 RESET_B to Q and sg13g2_slgcp_1 CLK to GCLK are those of the
+plan's first side state, while their tables take the slowest state at each
+point, and under a slow input another state is slower: simulated one by one
+at typ_1p20V_25C, the fall of Q after RESET_B into an open latch with D high
+took 190.1 ps of slew at 2507 ps and 54 fF against 175.1 ps in the first
+state, and GCLK with an enable high fell in 306.0 ps at 2507 ps and 95.9 fF
+against 295.6 ps with both low. Their vectors miss the tables by up to 11.5
+of the bound (sg13g2_dllrq_1 at fast_1p32V_m40C), and both stand as expected
+failures and in ``signoff/pending`` (``plan:ccs:side_states``). The worst
+receiver sum over the 23 input pins of each library is 0.005% off the pin
+capacitance, which review row K5 explains.
 
 The reader refuses a vector whose ``index_3`` and ``values`` differ in length,
 whose times do not increase, whose ``index_1`` or ``index_2`` holds more than
@@ -608,18 +756,18 @@ ended with all its checked midpoints within 1% or 0.5 ps, and none reached the
    * - sg13g2_sdfbbp_1
      - CLK to Q and Q_N, with and without SCE
      - 9 x 10
-     - not yet
-     - not yet
+     - 8 x 11
+     - 10 x 10
    * - sg13g2_sdfbbp_1
      - RESET_B to Q (clear) and Q_N (preset)
      - 11 x 10
-     - not yet
-     - not yet
+     - 10 x 10
+     - 11 x 10
    * - sg13g2_sdfbbp_1
      - SET_B to Q (preset) and Q_N (clear)
      - 14 x 14
-     - not yet
-     - not yet
+     - 12 x 15
+     - 12 x 15
    * - sg13g2_slgcp_1
      - CLK to GCLK
      - 12 x 13
@@ -644,14 +792,19 @@ corners. Its median errors against the kit's tables (figures
      - 3.4%
 
 The sg13g2_sdfbbp_1 grids are shared by the arcs of each row (see Side
-states and shared grids). Its typ_1p20V_25C fragment was written by::
+states and shared grids). Its fragments were written by::
 
-    .venv/bin/unwound-rc characterise --corner typ_1p20V_25C --cells sg13g2_sdfbbp_1 --workers 2
+    .venv/bin/unwound-rc characterise --corner <corner> --cells sg13g2_sdfbbp_1 --workers 2
 
-at commit ae51d77, in 4226 s with 4118 ngspice runs on two workers. Every
-grid ended within 0.93 of the refinement allowance, and the kept side states
-came within 0.01 of the allowance of the slowest of all states at every check
-point. The table below gives what screening kept.
+at typ_1p20V_25C from commit ae51d77, in 4226 s with 4118 ngspice runs, and
+at slow_1p08V_125C and fast_1p32V_m40C from commit 16a7643, in 4884 s with
+4207 runs and 5195 s with 4070 runs, each on two workers of a machine whose
+eight cores other runs shared. The CCS vectors of CLK to Q were added later
+by ``unwound-rc currents`` (see CCS driver tables). Every grid ended within
+0.98 of the refinement allowance, and the kept side states came within 0.13
+of the allowance of the slowest of all states at every check point. The
+table below gives what screening kept at typ_1p20V_25C; at slow_1p08V_125C
+CLK to Q_N kept 3 of 8, and otherwise the counts were the same.
 
 .. list-table::
    :header-rows: 1
@@ -669,18 +822,20 @@ point. The table below gives what screening kept.
    * - SET_B to Q (preset) and Q_N (clear)
      - 2 of 16
 
-``signoff run`` on the typ_1p20V_25C library with sg13g2_sdfbbp_1 passed all
-54 of its arcs items (the worst at 0.25 of max(5%, 2 ps), the slew of RESET_B
-to Q_N at 329 ps and 1 fF, 26.82 ps against 25.76 to 26.32 ps) and both logic
-items, and its median error against the kit's tables is 2.95%. The
-typ_1p20V_25C library is 584 KB with the cell, whose fragment is 52 KB. The
-table of a clear and of a preset arc at 329.4 ps and 39 fF is also held to a
-deck of its own in ``tests/test_sdfbbp.py``.
+``signoff run signoff/unwound.toml --only liberty,logic,arcs,reference`` on
+the three corner libraries of this section passed every arcs item of
+sg13g2_sdfbbp_1; the worst is 0.25 of max(5%, 2 ps) at typ_1p20V_25C (the
+slew of RESET_B to Q_N at 329 ps and 1 fF, 26.82 ps against 25.76 to
+26.32 ps), 0.29 at slow_1p08V_125C (the same slew at 796 ps and 2.4 fF,
+52.55 against 50.64 to 51.80 ps) and 0.13 at fast_1p32V_m40C. The same run
+passed all 33 logic items and all 573 arcs items of the nine cells, and gave
+median errors against the kit's tables of 3.15%, 2.90% and 3.30% at
+typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. The table of a clear and
+of a preset arc at 329.4 ps and 39 fF is also held to a deck of its own in
+``tests/test_sdfbbp.py``.
 
 What the library does not hold yet
 ----------------------------------
 
 Setup, hold and pulse-width tables of the sequential cells, internal power
-and leakage are not characterised. sg13g2_slgcp_1 is not in the library yet,
-and sg13g2_sdfbbp_1 is in the typ_1p20V_25C library alone. Each of these
-stands on the pending list.
+and leakage are not characterised, and stand on the pending list.

@@ -326,28 +326,70 @@ without the driver's opposite error.
 The sequential arcs
 -------------------
 
-``python -m unwound_rc.sequential_bench --corner CORNER`` runs one main output
-arc of each further sequential cell (sg13g2_dfrbp_2 CLK to Q, sg13g2_sdfbbp_1
-CLK to Q, sg13g2_dllrq_1 GATE_N to Q and RESET_B to Q, sg13g2_slgcp_1 CLK to
-GCLK) into a 33 fF lumped load and into Metal1 3000 um, each with one
-sg13g2_dlhq_1 D receiver, at input slews of 70 and 520 ps, and compares the
-stage with ngspice. Each copy is sensitised by the characteriser's own plan of
-the arc: the side inputs start at the plan's levels, the clocked data is set
-up 2 ns before the measured edge, and an edge after which the output may move
-is given 40 kohm times the net's capacitance to settle. The driver's other
-outputs carry the net's capacitance, because the tables were characterised
-with every output loaded alike. With Q_N at 1 fF instead, sg13g2_dfrbp_2 CLK
-to Q rising into 33 fF was 298.0 ps in ngspice against 281.8 ps with Q_N
-loaded, which is the table's condition.
+The ``stage_sequential`` bench of ``signoff`` (``benches/stage_sequential.sp``,
+written by ``python -m unwound_rc.sequential_bench decks`` and compared by
+``[[rebuilt]]``) times one main output arc of each further sequential cell:
+sg13g2_dfrbp_2 CLK to Q, sg13g2_sdfbbp_1 CLK to Q (the arc without ``when``),
+sg13g2_dllrq_1 GATE_N to Q and RESET_B to Q, and sg13g2_slgcp_1 CLK to GCLK.
+Each output edge of each arc drives a 33 fF lumped load at a 520 ps input
+slew and Metal1 3000 um at 70 ps, each with one sg13g2_dlhq_1 D receiver;
+neither slew nor the lumped total lies near an index of the tables. A second
+copy of each Metal1 stage drives the wire's modal form at 70 ps, for the
+playback row. ``python -m unwound_rc.sequential_bench run --corner CORNER``
+runs the same deck with the kit's models outside ``signoff``.
 
-The arcs have no CCS tables yet, so the Thevenin driver times them, and the
-bench is not a ``signoff`` bench. A run at typ_1p20V_25C from the working tree
-of this section, with the four arcs of the cells then in the library (all but
-sg13g2_sdfbbp_1), gave worst ratios of 0.68 on delay (sg13g2_dfrbp_2 into
-Metal1, 659.7 against 637.3 ps) and 1.58 on slew (sg13g2_dllrq_1 GATE_N to Q
-into Metal1, 996.9 against 918.0 ps; sg13g2_slgcp_1 reads 1.58 too), the
-Thevenin driver's slew miss on a resistive wire. The rows stand in
-``signoff/pending`` as ``plan:stage:sequential``.
+Each copy is sensitised by the characteriser's plan of the arc, in its first
+side state, the one whose CCS vectors the library holds: the side inputs start
+at the plan's levels, the clocked data is set up before the measured edge, and
+an edge after which the output may move is given 40 kohm times the net's
+capacitance to settle. The events of every copy are put in slots counted back
+from the measured edge, and each slot lasts as long as its longest event
+needs, so that all measured edges start together and the setting-up edges of
+the copies fall together as far as their counts allow. ngspice then shortens
+its step once for edges that coincide: the deck of 36 copies at both slews on
+both loads, each copy on a time of its own, ran 8.5 minutes at typ_1p20V_25C,
+and the committed deck of 27 copies runs about 4.5 minutes a corner. The
+driver's other outputs carry the net's capacitance, because the tables were
+characterised with every output loaded alike. With Q_N at 1 fF instead,
+sg13g2_dfrbp_2 CLK to Q rising into 33 fF was 298.0 ps in ngspice against
+281.8 ps with Q_N loaded, which is the table's condition.
+
+The stage is timed by the current-source driver from the arcs' CCS tables,
+and the Thevenin driver is printed beside it. A run of
+``python -m unwound_rc.sequential_bench run`` at each corner, from the working
+tree of this section with the committed libraries, gave these worst ratios of
+the bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay
+     - slew
+     - playback
+     - Thevenin delay, slew
+   * - typ_1p20V_25C
+     - 0.207 (sg13g2_sdfbbp_1 falling into Metal1)
+     - 0.387 (the same stage, 766.7 against 752.1 ps)
+     - 1.8e-5
+     - 0.679, 1.595
+   * - slow_1p08V_125C
+     - 0.278 (sg13g2_dfrbp_2 rising into Metal1)
+     - 0.367 (sg13g2_sdfbbp_1 falling into Metal1)
+     - 1.2e-5
+     - 0.428, 1.421
+   * - fast_1p32V_m40C
+     - 0.226 (sg13g2_dfrbp_2 rising into Metal1)
+     - 0.334 (sg13g2_sdfbbp_1 falling into Metal1)
+     - 2.9e-5
+     - 0.886, 1.816
+
+Into the lumped load every delay lies within 0.05 of the bound and every slew
+within 0.33 (sg13g2_dfrbp_2 falling, a 1.1 ps miss on 64 ps at typ). Into
+Metal1 the current source is 2.5 to 17 ps late on 500 to 1500 ps, at 0.1 to
+0.3 of the bound, and its sink slews are 1% to 2% slow. The Thevenin driver
+misses the wire's sink slew by up to 1.82 of the bound, as for the ring's
+arcs.
 
 Known limits
 ------------

@@ -11,7 +11,7 @@ You need a machine with the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`
 | `make characterise` | characterises the library's cells at typ_1p20V_25C, writes their fragments and the corner library under `lib/`, and prints a table of the arcs with their grid sizes |
 | `make check` | prints the pending list, runs the tests, characterises the sample cells afresh into `build/lib/`, writes the stage and ring bench decks afresh into `build/benches/` and runs `signoff run signoff/unwound.toml` whole |
 
-Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, `.venv/bin/unwound-rc reduce FILE.spef --spice OUT.sp` reduces every net of a SPEF file and writes the checked models as ngspice subcircuits, and `.venv/bin/python -m unwound_rc.linear` and `.venv/bin/python -m unwound_rc.reduction` run the linear and reduction benches on their own. `.venv/bin/python -m unwound_rc.benchmark reduction` prints the time per net of MNA, reduction and checks. `.venv/bin/unwound-rc stage` times one arc into a wire, a tree or a SPEF net (a clock arc takes `--output-edge`), `.venv/bin/python -m unwound_rc.stage_bench run stage_inv_1 --corner typ_1p20V_25C` runs a stage bench with the kit's models outside `signoff`, `.venv/bin/python -m unwound_rc.sequential_bench --corner typ_1p20V_25C` runs the further sequential arcs the same way (not yet a `signoff` bench), and `.venv/bin/python -m unwound_rc.benchmark stage` compares the time per stage with ngspice. `.venv/bin/unwound-rc ring --stages 3 --layer Metal1 --length 3000 --out build/ring3` prints a ring's period and stage table and writes its views, and `.venv/bin/python -m unwound_rc.ring_bench run ring3_metal1 --corner typ_1p20V_25C` runs a ring bench outside `signoff`.
+Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer R and C of both sources side by side, `.venv/bin/unwound-rc reduce FILE.spef --spice OUT.sp` reduces every net of a SPEF file and writes the checked models as ngspice subcircuits, and `.venv/bin/python -m unwound_rc.linear` and `.venv/bin/python -m unwound_rc.reduction` run the linear and reduction benches on their own. `.venv/bin/python -m unwound_rc.benchmark reduction` prints the time per net of MNA, reduction and checks. `.venv/bin/unwound-rc stage` times one arc into a wire, a tree or a SPEF net (a clock arc takes `--output-edge`), `.venv/bin/python -m unwound_rc.stage_bench run stage_inv_1 --corner typ_1p20V_25C` runs a stage bench with the kit's models outside `signoff`, `.venv/bin/python -m unwound_rc.sequential_bench run --corner typ_1p20V_25C` runs the further sequential arcs the same way, and `.venv/bin/python -m unwound_rc.benchmark stage` compares the time per stage with ngspice. `.venv/bin/unwound-rc ring --stages 3 --layer Metal1 --length 3000 --out build/ring3` prints a ring's period and stage table and writes its views, and `.venv/bin/python -m unwound_rc.ring_bench run ring3_metal1 --corner typ_1p20V_25C` runs a ring bench outside `signoff`.
 
 `make check` is the test command that CI runs (`.ci/run`). Set `CORNER=` to characterise another corner of the table below (`make characterise CORNER=slow_1p08V_125C`).
 
@@ -27,11 +27,11 @@ Once the environment exists, `.venv/bin/unwound-rc layers` prints the per-layer 
 
 A corner outside -40 to 125 C is refused before any simulation.
 
-The library holds sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, the ring's latch sg13g2_dlhq_1, the flip-flop sg13g2_dfrbp_2, the low-enable latch with reset sg13g2_dllrq_1 the integrated clock gate sg13g2_slgcp_1 and, in the typ_1p20V_25C library so far, the scan flip-flop with set and reset sg13g2_sdfbbp_1. Sequential cells are planned from their `ff`, `latch` or `statetable` group, and their setup and hold tables are not characterised yet. Yosys needs sg13g2_buf_1 as well as sg13g2_nand2_1, because ABC refuses a library with fewer than three classes of combinational cell and its mapper fails on a library without a buffer. Each cell is written as a fragment of its cell group alone (`lib/<corner>/cells/<cell>.lib`), and the corner library is merged from the kit's header attributes and the fragments.
+The library holds sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_nor2_1, the ring's latch sg13g2_dlhq_1, the flip-flop sg13g2_dfrbp_2, the low-enable latch with reset sg13g2_dllrq_1 the integrated clock gate sg13g2_slgcp_1 and the scan flip-flop with set and reset sg13g2_sdfbbp_1. Sequential cells are planned from their `ff`, `latch` or `statetable` group, and their setup and hold tables are not characterised yet. Yosys needs sg13g2_buf_1 as well as sg13g2_nand2_1, because ABC refuses a library with fewer than three classes of combinational cell and its mapper fails on a library without a buffer. Each cell is written as a fragment of its cell group alone (`lib/<corner>/cells/<cell>.lib`), and the corner library is merged from the kit's header attributes and the fragments.
 
 The characteriser reads the header, thresholds and arc list from the kit's Liberty of the same corner, and measures every table in ngspice with the corner's models. Grids start from the kit template's points. The midpoint of every interval on both axes, and the centre of every grid cell, is simulated, and an interval is split where bilinear interpolation misses the simulated value by more than 1% or 0.5 ps, whichever is larger, up to 25 points an axis. The method is described in `doc/characterisation.rst`.
 
-The arcs that a stage bench or ring times, sg13g2_inv_1 A to Y and sg13g2_dlhq_1 D to Q, also carry CCS driver tables (`output_current_rise` and `output_current_fall`), and every input pin carries a three-part receiver of each edge (`receiver_capacitance1_*`, `receiver_capacitance2_*` and a `define_group` table `receiver_capacitance3_*`). The header holds `voltage_map (VDD, ...)` and `voltage_map (VSS, 0.0)`, which OpenSTA's `prima` needs. The CCS grid of each arc and corner is chosen by a study that simulates a dense family and drops load columns and slew rows while every dropped point is still rebuilt within half the stage bound (`python -m unwound_rc.characterise.ccs_study run`, then `write`, which writes `src/unwound_rc/characterise/ccs_grid.py`).
+The arcs that a stage bench or ring times, sg13g2_inv_1 A to Y, sg13g2_dlhq_1 D to Q and the arcs of the sequential stage bench (sg13g2_dfrbp_2 CLK to Q, sg13g2_sdfbbp_1 CLK to Q, sg13g2_dllrq_1 GATE_N and RESET_B to Q, sg13g2_slgcp_1 CLK to GCLK), also carry CCS driver tables (`output_current_rise` and `output_current_fall`), and every input pin carries a three-part receiver of each edge (`receiver_capacitance1_*`, `receiver_capacitance2_*` and a `define_group` table `receiver_capacitance3_*`). The header holds `voltage_map (VDD, ...)` and `voltage_map (VSS, 0.0)`, which OpenSTA's `prima` needs. The CCS grid of each arc and corner is chosen by a study that simulates a dense family and drops load columns and slew rows while every dropped point is still rebuilt within half the stage bound (`python -m unwound_rc.characterise.ccs_study run`, then `write`, which writes `src/unwound_rc/characterise/ccs_grid.py`). `characterise` writes the CCS tables with the rest of a cell, and `.venv/bin/unwound-rc currents --corner CORNER --cells CELL ...` simulates them alone and puts them into the cells' committed fragments, for a grid that changed after the cell was characterised.
 
 ## The pending list
 
@@ -44,6 +44,7 @@ The arcs that a stage bench or ring times, sg13g2_inv_1 A to Y and sg13g2_dlhq_1
 | `plan:arcs:KIND` | a kind of table that the library does not hold yet (constraints, power) |
 | `plan:bench:NAME`, `plan:fault:NAME` | a bench or planted fault of the plan that is not built yet |
 | `plan:mna:...`, `plan:wireload:...`, `plan:sta:...`, `plan:format:...` | other parts of the plan that are not built yet, or a known limitation with the rule that will lift it |
+| `plan:ccs:NAME` | a known limit of the CCS tables, with the measured figure and the rule that would lift it |
 | `plan:benchmark:NAME` | a speed target that a benchmark does not meet yet, with the measured figure |
 | `plan:stage:CELL/CORNER`, `plan:stage:CELL:FIGURE` | an arc or corner that a stage bench row leaves out because it misses its bound, with the measured error and its cause |
 
