@@ -60,3 +60,25 @@ def test_stage_command_times_a_clock_arc_by_its_output_edge(capsys):
     printed = capsys.readouterr().out
     print(printed)
     assert "input      rise, slew 100 ps; output fall" in printed
+
+
+def test_stage_command_times_the_conditional_twin_of_a_clock_arc(capsys):
+    arguments = ["stage", "--cell", "sg13g2_sdfbbp_1", "--pin", "Q", "--related-pin", "CLK", "--timing-type",
+                 "rising_edge", "--edge", "rise", "--output-edge", "rise", "--slew", "100", "--wire", "Metal1", "1000"]
+
+    # the plain arc carries CCS vectors, its twin with when SCE does not
+    assert cli.main(arguments) == 0
+    plain = capsys.readouterr().out
+    print(plain)
+    assert "current source from the CCS tables" in plain and "when SCE" not in plain
+    assert cli.main(arguments + ["--when", "SCE"]) == 0
+    conditional = capsys.readouterr().out
+    print(conditional)
+    assert "(rising_edge, non_unate, when SCE)" in conditional
+    assert "so the Thevenin driver times it" in conditional
+
+    # a condition that the library does not hold is refused with the arcs it has
+    assert cli.main(arguments + ["--when", "!SCE"]) == 1
+    error = capsys.readouterr().err
+    assert "no rising_edge arc to pin Q from CLK when !SCE" in error
+    assert "its arcs to Q are CLK rising_edge when SCE, CLK rising_edge, RESET_B clear, SET_B preset" in error
