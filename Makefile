@@ -17,7 +17,10 @@ $(VENV)/installed: pyproject.toml
 characterise: setup
 	$(PYTHON) -m unwound_rc.cli characterise --corner $(CORNER)
 
-check: pending test rebuild signoff
+# the tests keep one core busy, so the sample cells are characterised beside them
+check: pending
+	$(MAKE) --no-print-directory --output-sync=target -j2 test rebuild
+	$(MAKE) --no-print-directory signoff
 
 pending: setup
 	$(PYTHON) -m unwound_rc.pending signoff/pending

@@ -335,17 +335,18 @@ load and output edge of one input slew, each with its own input source and a
 0 V source between the output and its load capacitor, and the other outputs
 loaded with the same capacitor, as in the delay runs. The step is at most 5 ps
 and ``reltol=1e-5``, and every copy runs until its output has settled, which
-takes 2 ns plus 70 kohm times its load. The copies of one slew share their
-reference time, because the input ramp is ideal and starts at the same time in
-every copy.
+takes 2 ns plus 70 kohm times its load. Each vector's times run from its own
+copy's measured edge, whose threshold crossing is known exactly because the
+input ramp is ideal.
 
 A sequential arc sets its cell up with edges before the measured one, as the
 delay runs do, and a setting-up edge after which the output may switch waits
 40 kohm times the load. Copies whose loads differ then move at different
 times, and each move shortens the step of the whole deck: a deck of 58
-copies of sg13g2_dfrbp_2 did not finish in 20 minutes on one worker. Each slew
-and load of such an arc therefore gets a deck of its own with one copy of
-each output edge. Each edge takes the first side state of the characteriser's
+copies of sg13g2_dfrbp_2 did not finish in 20 minutes on one worker, and one
+of 22 copies of sg13g2_dllrq_1 GATE_N to Q, whose setting-up edges do not
+wait, ran past 4 minutes. Each slew and load of an arc with setting-up edges
+therefore gets a deck of its own with one copy of each output edge. Each edge takes the first side state of the characteriser's
 plan, the state that the sequential stage bench times, and other outputs carry
 the measured load: with Q_N at 1 fF instead, sg13g2_dfrbp_2 CLK to Q rising
 into 46.4 fF at 18.6 ps came out 291.5 ps against the table's 274.0 ps.

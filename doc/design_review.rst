@@ -947,3 +947,118 @@ Yosys 0.69 and its ABC.
        the nodes of each net reversed and shuffled and requires the committed
        text, and the rounding cases of ``tests/test_modal.py``; ``signoff``
        rebuilt.
+
+Review of the sequential CCS tables and bench
+---------------------------------------------
+
+After the CCS tables of the sequential bench's arcs and the ``stage_sequential``
+bench were built, and before they were landed, one reviewer who had no part
+in them read the requirements and the built code, planted mutations in a
+scratch copy and ran the bench once at typ_1p20V_25C, which reproduced the
+figures of ``doc/stage.rst``. The rows give what was changed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - Q1
+     - With the vectors of sg13g2_dllrq_1 RESET_B to Q removed from the
+       library, the bench timed that arc by the Thevenin driver and still
+       passed (delay 0.508, slew 0.387), although the rows name the current
+       source.
+     - high
+     - The bench refuses a copy that the current source does not time,
+       naming the arc and the reason.
+     - ``tests/test_sequential_bench.py::test_arc_without_ccs_vectors_stops_the_post``
+   * - Q2
+     - The bench's comparison had no test. Comparing each modal twin with
+       itself gave a playback of 0 against the true 1.76e-5 and passed every
+       test.
+     - high
+     - A test on made-up waveforms puts the modal sink 1 ps late and expects
+       2.0 of the bound at that sink, and a planted fault does the same
+       comparison with itself.
+     - ``test_playback_compares_each_twin_with_its_own_flat_copy``; fault
+       ``playback_self``
+   * - Q3
+     - Taking the last side state for the CCS vectors instead of the first
+       passed every test, while the bench kept the first.
+     - medium
+     - One function gives the side state to both, and a test compares the
+       states of the CCS decks and the bench for every arc.
+     - ``tests/test_currents.py::test_ccs_decks_and_the_bench_take_the_same_side_state``
+   * - Q4
+     - The rule that gives an arc a deck per slew and load (any case with a
+       setting-up edge) and the study's family for such an arc were tested
+       on made-up plans only. ``all`` for ``any``, ``> 2`` for ``> 1`` and an
+       inverted family choice passed.
+     - medium
+     - Tests on the real plans (the five bench arcs are sequential, the
+       ring's are not, one setting-up edge is enough) and on the axes of one
+       family of each kind.
+     - ``test_every_bench_arc_is_sequential_and_the_ring_arcs_are_not``,
+       ``test_sequential_family_lies_on_the_template_and_the_ring_family_is_dense``
+   * - Q5
+     - ``add_currents`` put vectors at 0.5 and 600 fF into a group whose
+       tables run from 1 to 300 fF, and rising vectors into a clear arc's
+       group. This happens if a grid changes after the cell was
+       characterised.
+     - medium
+     - Vectors of an edge the group has no table of, or outside its tables'
+       axes, are refused.
+     - ``tests/test_writer.py::test_added_vectors_must_lie_on_the_tables_axes``
+       (just inside and just past both ends),
+       ``test_added_vectors_of_an_edge_the_group_lacks_are_refused``
+   * - Q6
+     - A match that ignored the timing type passed the tests, although
+       sg13g2_dllrq_1 has a clear and a preset arc from RESET_B to Q.
+     - low
+     - A test model with both arcs.
+     - ``test_added_vectors_go_to_the_clear_group_and_not_its_preset_twin``
+   * - Q7
+     - A case without a level for D made a deck in which D floats, loaded
+       like an output.
+     - low
+     - The bench refuses a case that lacks a level for an input.
+     - ``test_case_without_a_level_for_an_input_is_refused``
+   * - Q8
+     - ``doc/stage.rst`` gave 298.0 against 281.8 ps for sg13g2_dfrbp_2 into
+       33 fF with Q_N open and loaded, which is a copy at 70 ps of an earlier
+       deck, not the committed copy at 520 ps.
+     - low
+     - The sentence names the slew and the earlier deck.
+     - none (text)
+   * - Q9
+     - ``doc/characterisation.rst`` said that the copies of one slew start
+       together, which no longer holds for the decks of a sequential arc,
+       and gave a reason for one deck per load that does not fit
+       sg13g2_dllrq_1 GATE_N to Q.
+     - low
+     - Both sentences rewritten.
+     - none (text)
+   * - Q10
+     - "Neither slew nor the lumped total lies near an index" overstated: at
+       fast_1p32V_m40C indices lie at 485.1 ps and 31.2 fF.
+     - low
+     - The sentence now says that no index holds them, which the
+       requirement asks.
+     - none (text)
+   * - Q11
+     - The rising copies and vectors of sg13g2_sdfbbp_1 store through the
+       scan input (SCE high), which the documents did not say.
+     - low
+     - ``doc/stage.rst`` says which state each edge takes.
+     - none (text)
+   * - Q12
+     - Reading the first copy's columns for every copy, and writing vectors
+       for the conditional twin of a clock arc, both passed the tests.
+     - low
+     - A test cuts two copies of unequal load from made-up columns, and a
+       test holds the conditional arc to no grid.
+     - ``tests/test_currents.py::test_each_copy_is_cut_from_its_own_columns``,
+       ``test_conditional_arc_takes_no_ccs_grid``

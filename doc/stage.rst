@@ -332,14 +332,17 @@ written by ``python -m unwound_rc.sequential_bench decks`` and compared by
 sg13g2_dfrbp_2 CLK to Q, sg13g2_sdfbbp_1 CLK to Q (the arc without ``when``),
 sg13g2_dllrq_1 GATE_N to Q and RESET_B to Q, and sg13g2_slgcp_1 CLK to GCLK.
 Each output edge of each arc drives a 33 fF lumped load at a 520 ps input
-slew and Metal1 3000 um at 70 ps, each with one sg13g2_dlhq_1 D receiver;
-neither slew nor the lumped total lies near an index of the tables. A second
-copy of each Metal1 stage drives the wire's modal form at 70 ps, for the
-playback row. ``python -m unwound_rc.sequential_bench run --corner CORNER``
+slew and Metal1 3000 um at 70 ps, each with one sg13g2_dlhq_1 D receiver, and
+no index of the tables holds either slew or the lumped total. A second
+copy of each sg13g2_dfrbp_2 stage into Metal1 drives the wire's modal form,
+for the playback row; twins behind every arc made the deck a third longer and
+play back the same net. ``python -m unwound_rc.sequential_bench run --corner CORNER``
 runs the same deck with the kit's models outside ``signoff``.
 
 Each copy is sensitised by the characteriser's plan of the arc, in its first
-side state, the one whose CCS vectors the library holds: the side inputs start
+side state, the one whose CCS vectors the library holds. For sg13g2_sdfbbp_1
+that state stores the rising output through the scan input (SCE high, SCD
+clocked) and the falling output through D (SCE low). The side inputs start
 at the plan's levels, the clocked data is set up before the measured edge, and
 an edge after which the output may move is given 40 kohm times the net's
 capacitance to settle. The events of every copy are put in slots counted back
@@ -347,18 +350,21 @@ from the measured edge, and each slot lasts as long as its longest event
 needs, so that all measured edges start together and the setting-up edges of
 the copies fall together as far as their counts allow. ngspice then shortens
 its step once for edges that coincide: the deck of 36 copies at both slews on
-both loads, each copy on a time of its own, ran 8.5 minutes at typ_1p20V_25C,
-and the committed deck of 27 copies runs about 4.5 minutes a corner. The
+both loads with 9 twins, each copy on a time of its own, ran 8.5 minutes at
+typ_1p20V_25C, and one of 27 copies on shared slots about 4.5 minutes. The
+committed deck has 20 copies. The
 driver's other outputs carry the net's capacitance, because the tables were
 characterised with every output loaded alike. With Q_N at 1 fF instead,
-sg13g2_dfrbp_2 CLK to Q rising into 33 fF was 298.0 ps in ngspice against
-281.8 ps with Q_N loaded, which is the table's condition.
+sg13g2_dfrbp_2 CLK to Q rising into 33 fF after a 70 ps clock edge was
+298.0 ps in ngspice against 281.8 ps with Q_N loaded, which is the table's
+condition (an earlier deck of this bench, which had copies at 70 ps on the
+lumped load).
 
 The stage is timed by the current-source driver from the arcs' CCS tables,
 and the Thevenin driver is printed beside it. A run of
-``python -m unwound_rc.sequential_bench run`` at each corner, from the working
-tree of this section with the committed libraries, gave these worst ratios of
-the bound:
+``python -m unwound_rc.sequential_bench run`` at each corner on the committed
+deck of 20 copies and the committed libraries gave these worst ratios of the
+bound:
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +377,7 @@ the bound:
    * - typ_1p20V_25C
      - 0.207 (sg13g2_sdfbbp_1 falling into Metal1)
      - 0.387 (the same stage, 766.7 against 752.1 ps)
-     - 1.8e-5
+     - 1.6e-5
      - 0.679, 1.595
    * - slow_1p08V_125C
      - 0.278 (sg13g2_dfrbp_2 rising into Metal1)
@@ -381,7 +387,7 @@ the bound:
    * - fast_1p32V_m40C
      - 0.226 (sg13g2_dfrbp_2 rising into Metal1)
      - 0.334 (sg13g2_sdfbbp_1 falling into Metal1)
-     - 2.9e-5
+     - 2.6e-5
      - 0.886, 1.816
 
 Into the lumped load every delay lies within 0.05 of the bound and every slew

@@ -141,3 +141,94 @@ def test_currents_command_refuses_a_cell_without_a_ccs_grid(tmp_path, capsys):
     assert code == 1
     assert "sg13g2_buf_1 has no arc with a CCS grid at typ_1p20V_25C" in capsys.readouterr().err
     assert fragment.read_text() == "cell (sg13g2_buf_1) {\n}\n"
+
+
+# the side state and the family of the real arcs
+
+def kit_plans():
+    from unwound_rc import sequential_bench, stage_bench
+    from unwound_rc.characterise import load_kit
+    kit_library = load_kit(stage_bench.DRAWN_CORNER)
+    return kit_library, {arc: sequential_bench.arc_plan(kit_library, arc) for arc in sequential_bench.ARCS}
+
+
+def test_every_bench_arc_is_sequential_and_the_ring_arcs_are_not():
+    from unwound_rc.characterise.plan import plan_arc
+    kit_library, plans = kit_plans()
+    for arc, arc_plan in plans.items():
+        assert CurrentBench(Bench(), arc_plan).sequential, arc
+    for cell, pin, related in (("sg13g2_inv_1", "Y", "A"), ("sg13g2_dlhq_1", "Q", "D")):
+        cell_group = kit_library.cell(cell)
+        assert not CurrentBench(Bench(), plan_arc(cell_group, cell_group.arc(pin, related))).sequential
+
+    # one setting-up edge is enough
+    two = plan(False)
+    two.cases[True] = [Case(True, two.cases[True][0].initial, (Event("CLK", 0), Event("CLK", 1, measured=True)))]
+    assert CurrentBench(Bench(), two).sequential
+
+
+def test_ccs_decks_and_the_bench_take_the_same_side_state():
+    from unwound_rc import sequential_bench, stage_bench
+    from unwound_rc.characterise.plan import input_pins
+    from unwound_rc.characterise.simulate import CellBench
+    kit_library, plans = kit_plans()
+    thresholds = stage_bench.drawn_thresholds()
+    benched = {}
+    for copy in sequential_bench.copies(kit_library, thresholds):
+        benched.setdefault(copy.arc, set()).add(copy.case)
+    for arc, arc_plan in plans.items():
+        cell = kit_library.cell(arc[0])
+        bench = CellBench(stage_bench.DRAWN_CORNER, arc[0], input_pins(cell), thresholds, None)
+        _, copies = CurrentBench(bench, arc_plan).deck(100e-12, [10e-15])
+        print(arc, [dict(copy.case.initial) for copy, _ in copies])
+        assert {copy.case for copy, _ in copies} == benched[arc]
+
+
+def test_sequential_family_lies_on_the_template_and_the_ring_family_is_dense():
+    from unwound_rc.characterise import ccs_study
+    currents, _, slews, loads = ccs_study.current_bench("sg13g2_slgcp_1", "GCLK", "CLK", "combinational",
+                                                        "typ_1p20V_25C", None)
+    assert currents.sequential and (len(slews), len(loads)) == (7, 11)
+    assert (slews[0], slews[-1], loads[0], loads[-1]) == (18.6e-12, 2.507e-9, 1e-15, 300e-15)
+    currents, _, slews, loads = ccs_study.current_bench("sg13g2_inv_1", "Y", "A", "combinational",
+                                                        "typ_1p20V_25C", None)
+    assert not currents.sequential and (len(slews), len(loads)) == (19, 29)
+    assert (loads[0], loads[-1]) == (0.5e-15, 600e-15)
+
+
+def test_conditional_arc_takes_no_ccs_grid():
+    from unwound_rc.characterise import _current_grid, load_kit
+    cell = load_kit("typ_1p20V_25C").cell("sg13g2_sdfbbp_1")
+    conditional = cell.arc("Q", "CLK", "rising_edge", when="SCE")
+    plain = cell.arc("Q", "CLK", "rising_edge")
+    assert conditional.when and _current_grid("sg13g2_sdfbbp_1", conditional, "typ_1p20V_25C") is None
+    assert _current_grid("sg13g2_sdfbbp_1", plain, "typ_1p20V_25C") is not None
+
+
+def test_each_copy_is_cut_from_its_own_columns():
+    import numpy as np
+    from unwound_rc.characterise import load_kit
+    from unwound_rc.characterise.currents import Copy
+
+    # two copies of a rising output into 10 and 40 fF behind 5 kohm, after a 100 ps input ramp
+    header = load_kit("typ_1p20V_25C").header
+    bench = Bench()
+    bench.thresholds = Thresholds.from_header(header)
+    vdd, slew, start = bench.corner.vdd, 100e-12, 1e-9
+    duration = bench.thresholds.ramp_duration(slew, True)
+    currents = CurrentBench(bench, plan(False))
+    time = np.linspace(0.0, 6e-9, 60001)
+    ramp = np.clip((time - start) / duration, 0.0, 1.0) * vdd
+    columns, copies = [time], []
+    for number, load in enumerate((10e-15, 40e-15)):
+        tau = 5e3 * load
+        after = np.maximum(time - start - duration / 2, 0.0)
+        output = vdd * (1 - np.exp(-after / tau))
+        current = load * vdd / tau * np.exp(-after / tau) * (after > 0)
+        columns += [ramp, output, current]
+        copies.append((Copy(f"c{number}", currents.plan.cases[True][0], slew, load), start))
+    data = np.column_stack(columns)
+    found = currents.extract([("deck", copies, data)], header)
+    charges = [float(np.trapezoid(vector.currents, vector.times)) for vector in found[True]]
+    print([f"{charge * 1e15:.3f} fC" for charge in charges])
+    assert charges == pytest.approx([10e-15 * vdd, 40e-15 * vdd], rel=0.02)

@@ -128,8 +128,94 @@ def test_each_arc_drives_each_load_at_its_slew_and_plays_back_the_wire():
     assert {(copy.load.name, copy.slew) for copy in flat} == {("lumped_33f", 520e-12), ("metal1_3000", 70e-12)}
     twins = [copy for copy in found if copy.twin]
     by_name = {copy.name: copy for copy in flat}
-    assert len(twins) == 9
+    assert len(twins) == 2 and {twin.case.output_rising for twin in twins} == {True, False}
     for twin in twins:
         original = by_name[twin.twin]
+        assert twin.arc == sequential_bench.PLAYBACK_ARC
         assert original.load.name == "metal1_3000" and (twin.arc, twin.case, twin.waves) == (
             original.arc, original.case, original.waves)
+
+
+# the post's comparison on made-up waveforms
+
+CLEAR = ("sg13g2_dllrq_1", "Q", "RESET_B", "clear")
+
+
+def made_up_run(found, thresholds, vdd, late_sink=0.0):
+    """Columns of ramps: each output edge centred 20 ps after its input's threshold, 40 ps long.
+
+    The modal twins' sinks come late_sink seconds later than their flat copies'.
+    """
+    import numpy as np
+    stop = max(copy.stop for copy in found)
+    time = np.linspace(0.0, stop, int(round(stop / 1e-12)) + 1)
+    columns, probes = [time], []
+    for copy in found:
+        related = copy.arc[2]
+        points = copy.waves[related]
+        columns.append(np.interp(time, [point for point, _ in points], [level * vdd for _, level in points]))
+        input_rising = copy.case.measured.level == 1
+        share = thresholds.input_rise if input_rising else 1 - thresholds.input_fall
+        centre = copy.start + share * thresholds.ramp_duration(copy.slew, input_rising) + 20e-12
+        probes.append(f"{copy.name}_{related.lower()}")
+        for port, node in enumerate(sequential_bench.net_pins(copy)):
+            shift = late_sink if copy.twin and port == 1 else 0.0
+            rising = np.clip((time - centre - shift + 20e-12) / 40e-12, 0.0, 1.0)
+            columns.append(vdd * (rising if copy.case.output_rising else 1 - rising))
+            probes.append(node)
+    return probes, np.column_stack(columns)
+
+
+def test_playback_compares_each_twin_with_its_own_flat_copy():
+    from unwound_rc import driver
+    thresholds = stage_bench.drawn_thresholds()
+    found = [copy for copy in sequential_bench.copies(kit_library(), thresholds)
+             if copy.arc == sequential_bench.PLAYBACK_ARC]
+    assert [copy.name for copy in found if copy.twin] and all(copy.twin in {other.name for other in found}
+                                                             for copy in found if copy.twin)
+    liberty = driver.own_liberty(stage_bench.DRAWN_CORNER)
+    vdd = 1.2
+    for late, expected in ((0.0, 0.0), (1e-12, 2.0)):
+        probes, data = made_up_run(found, thresholds, vdd, late)
+        rows, playback = sequential_bench.compare(found, probes, data, liberty, vdd)
+        worst = max(playback, key=lambda entry: entry[0])
+        print(f"sink {late * 1e12:g} ps late: worst playback {worst[0]:.4f} at {worst[2]} {worst[3]}")
+        # a 1 ps shift on a delay of about 20 ps meets the 0.5 ps floor
+        assert worst[0] == pytest.approx(expected, abs=0.01)
+        if late:
+            assert (worst[2], worst[3]) == ("r1", "delay")
+        assert len(rows) == 4 and all(row.driver_kind == "current" for row in rows)
+
+
+def test_arc_without_ccs_vectors_stops_the_post():
+    from unwound_rc import driver
+    thresholds = stage_bench.drawn_thresholds()
+    found = [copy for copy in sequential_bench.copies(kit_library(), thresholds) if copy.arc == CLEAR]
+    liberty = driver.own_liberty(stage_bench.DRAWN_CORNER)
+    liberty.library.cell("sg13g2_dllrq_1").arc("Q", "RESET_B", "clear").currents.clear()
+    probes, data = made_up_run(found, thresholds, 1.2)
+    with pytest.raises(sequential_bench.SequentialBenchError, match="timed by the thevenin driver"):
+        sequential_bench.compare(found, probes, data, liberty, 1.2)
+
+
+def test_columns_that_do_not_match_the_probes_are_refused():
+    from unwound_rc import driver
+    thresholds = stage_bench.drawn_thresholds()
+    found = [copy for copy in sequential_bench.copies(kit_library(), thresholds) if copy.arc == CLEAR]
+    probes, data = made_up_run(found, thresholds, 1.2)
+    with pytest.raises(sequential_bench.SequentialBenchError, match="columns for"):
+        sequential_bench.compare(found, probes, data[:, :-1], driver.own_liberty(stage_bench.DRAWN_CORNER), 1.2)
+
+
+def test_case_without_a_level_for_an_input_is_refused(monkeypatch):
+    plan_of = sequential_bench.arc_plan
+
+    def short(kit_library, arc):
+        found = plan_of(kit_library, arc)
+        for rising, cases in found.cases.items():
+            found.cases[rising] = [Case(case.output_rising, tuple(item for item in case.initial if item[0] != "D"),
+                                        case.events) for case in cases]
+        return found
+    monkeypatch.setattr(sequential_bench, "arc_plan", short)
+    with pytest.raises(sequential_bench.SequentialBenchError, match="no level for input D"):
+        sequential_bench.copies(kit_library(), stage_bench.drawn_thresholds())

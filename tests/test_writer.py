@@ -359,3 +359,52 @@ def test_added_vectors_are_refused_without_their_group(tmp_path):
     plain.currents = clocked_vectors(plain)
     with pytest.raises(WriterError, match="2 unconditional timing groups"):
         add_currents(doubled, plain, NS, PF, 1e-6)
+
+
+@pytest.mark.parametrize("load, refused", [(0.0009999 * PF, True), (0.001 * PF, False), (0.3 * PF, False),
+                                           (0.3001 * PF, True)])
+def test_added_vectors_must_lie_on_the_tables_axes(tmp_path, load, refused):
+    # the tables of the test flip-flop run from 0.02 to 0.4 ns and 0.001 to 0.3 pF
+    model = scan_flip_flop_model()
+    bare = tmp_path / "bare.lib"
+    write_fragment(model, bare, NS, PF, 1e-6)
+    plain = model.arcs[1]
+    plain.currents = clocked_vectors(plain)
+    last = plain.currents[False][-1]
+    plain.currents[False][-1] = ccs.Vector(last.slew, load, False, last.reference_time, last.times, last.currents)
+    if refused:
+        with pytest.raises(WriterError, match="vector load .* lies outside the tables' 1e-15 to 3e-13"):
+            add_currents(bare.read_text(), plain, NS, PF, 1e-6)
+    else:
+        add_currents(bare.read_text(), plain, NS, PF, 1e-6)
+
+
+def test_added_vectors_of_an_edge_the_group_lacks_are_refused(tmp_path):
+    # RESET_B to Q is a clear arc: its group holds the falling tables alone
+    model = scan_flip_flop_model()
+    bare = tmp_path / "bare.lib"
+    write_fragment(model, bare, NS, PF, 1e-6)
+    clear = next(arc for arc in model.arcs if arc.timing_type == "clear" and arc.pin == "Q")
+    clear.currents = clocked_vectors(clear)
+    with pytest.raises(WriterError, match="rising vectors for a group without cell_rise"):
+        add_currents(bare.read_text(), clear, NS, PF, 1e-6)
+    del clear.currents[True]
+    assert "output_current_fall" in add_currents(bare.read_text(), clear, NS, PF, 1e-6)
+
+
+def test_added_vectors_go_to_the_clear_group_and_not_its_preset_twin(tmp_path, kit_library):
+    # sg13g2_dllrq_1 has a clear and a preset arc from RESET_B to Q, as this model does
+    model = scan_flip_flop_model()
+    clear = next(arc for arc in model.arcs if arc.timing_type == "clear" and arc.pin == "Q")
+    model.arcs.append(ArcModel("Q", "RESET_B", "preset", "positive_unate", clear.slews, clear.loads,
+                               {"cell_rise": clear.tables["cell_fall"],
+                                "rise_transition": clear.tables["fall_transition"]}))
+    bare = tmp_path / "cells" / "sg13g2_sdfbbp_1.lib"
+    write_fragment(model, bare, NS, PF, 1e-6)
+    clear.currents = {False: clocked_vectors(clear)[False]}
+    bare.write_text(add_currents(bare.read_text(), clear, NS, PF, 1e-6))
+    merged = tmp_path / "own.lib"
+    merge_library("unwound_sg13g2_typ_1p20V_25C", kit_library, [bare], merged)
+    cell = read_library(merged).cell("sg13g2_sdfbbp_1")
+    assert set(cell.arc("Q", "RESET_B", "clear").currents) == {"output_current_fall"}
+    assert cell.arc("Q", "RESET_B", "preset").currents == {}

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import driver, kit, layers, mna, modal, prima, stage, stage_bench
 from .characterise import load_kit
+from .characterise.currents import CurrentBench
 from .characterise.measure import MeasureError
 from .characterise.plan import PlanError, plan_arc
 from .characterise.simulate import EVENT_GAP, SETTLE_RESISTANCE, SETUP_SLEW, START
@@ -29,12 +30,14 @@ ARCS = (("sg13g2_dfrbp_2", "Q", "CLK", "rising_edge"),
         ("sg13g2_slgcp_1", "GCLK", "CLK", "combinational"))
 RECEIVER = ("sg13g2_dlhq_1", "D")
 
-# the input slew of each load, in the order of loads(), and the lumped wire capacitance, none near
-# an index of the kit's tables; each copy takes one slew, because the deck of 36 copies at both
-# slews and 9 playback copies ran 8.5 minutes at typ_1p20V_25C
+# the input slew of each load, in the order of loads(), and the lumped wire capacitance, which no
+# index of the tables holds; each copy takes one slew, because the deck of 36 copies at both slews
+# and 9 playback copies ran 8.5 minutes at typ_1p20V_25C
 SLEWS = (520e-12, 70e-12)
 LUMPED = 33e-15
-# the modal form of the wire is played back behind each arc's transistor driver at this slew
+# the modal form of the wire is played back behind the flip-flop's transistor driver on both edges;
+# a twin behind every arc made the deck a third longer for the same net
+PLAYBACK_ARC = ("sg13g2_dfrbp_2", "Q", "CLK", "rising_edge")
 PLAYBACK_SLEW = 70e-12
 
 # the time each measured edge is given to settle; the setting-up edges are the characteriser's
@@ -84,6 +87,11 @@ def arc_plan(kit_library, arc):
     cell = kit_library.cell(cell_name)
     timing = cell.arc(pin, related_pin, timing_type)
     return plan_arc(cell, timing)
+
+
+def first_case(plan, rising):
+    """The side state that the bench times, the one whose CCS vectors the library holds."""
+    return CurrentBench.first_case(plan, rising)
 
 
 def spans(case, slew, thresholds, load):
@@ -140,7 +148,8 @@ def schedules(entries, thresholds):
 def copies(kit_library, thresholds):
     """Every copy of the bench: each arc into each load at the load's slew, one copy per output edge.
 
-    Each copy into a wire at the playback slew has a twin that drives the wire's modal form.
+    Each copy of the playback arc into a wire at the playback slew has a twin that drives the wire's
+    modal form.
     """
     entries = []
     for arc in ARCS:
@@ -148,11 +157,17 @@ def copies(kit_library, thresholds):
         for load, slew in zip(loads(), SLEWS):
             for rising in (True, False):
                 if plan.cases.get(rising):
-                    entries.append((arc, load, slew, plan.cases[rising][0]))
+                    case = first_case(plan, rising)
+                    missing = sorted(set(plan.inputs) - {name for name, _ in case.initial})
+                    if missing:
+                        raise SequentialBenchError(f"{arc[0]} {arc[2]} to {arc[1]}: no level for input "
+                                                   f"{', '.join(missing)}")
+                    entries.append((arc, load, slew, case))
     timed = schedules([(case, slew, load.net.total_capacitance()) for _, load, slew, case in entries], thresholds)
     found = [Copy(f"s{index}", arc, load, slew, case, waves, start, stop)
              for index, ((arc, load, slew, case), (waves, start, stop)) in enumerate(zip(entries, timed))]
-    twins = [copy for copy in found if copy.load.playback and copy.slew == PLAYBACK_SLEW]
+    twins = [copy for copy in found if copy.load.playback and copy.slew == PLAYBACK_SLEW
+             and copy.arc == PLAYBACK_ARC]
     found += [replace(copy, name=f"b{index}", twin=copy.name) for index, copy in enumerate(twins)]
     return found
 
@@ -310,6 +325,9 @@ def compare(all_copies, probes, data, liberty, vdd):
                                       output_rising=output_rising)
             found.append(result)
         current, thevenin = found
+        if current.driver_kind != "current":
+            raise SequentialBenchError(f"{copy.name} ({cell_name} {related_pin} to {pin}): timed by the "
+                                       f"{current.driver_kind} driver, because {'; '.join(current.notes)}")
         rows.append(Row(copy, delay, slew, current.sinks[0].delay, current.sinks[0].slew, current.driver_kind,
                         thevenin.sinks[0].delay, thevenin.sinks[0].slew))
 

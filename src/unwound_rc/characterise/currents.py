@@ -35,6 +35,11 @@ class CurrentBench:
         if not self.edges:
             raise CharacteriseError(f"{bench.cell} {plan.key}: no side state for either output edge")
 
+    @staticmethod
+    def first_case(plan, rising):
+        """The side state of an edge whose vectors are written; the stage benches time it as well."""
+        return plan.cases[rising][0]
+
     @property
     def sequential(self):
         """True when the arc's cases have setting-up edges before the measured one.
@@ -52,8 +57,7 @@ class CurrentBench:
         lines, probes, copies = [], [], []
         stop = 0.0
         for rising in self.edges:
-            # the first side state of each edge, which the stage benches time as well
-            case = self.plan.cases[rising][0]
+            case = self.first_case(self.plan, rising)
             for load in loads:
                 copy = Copy(f"c{len(copies)}", case, slew, load)
                 waves, start, end = bench.schedule(case, slew, load)

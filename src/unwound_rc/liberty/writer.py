@@ -223,6 +223,33 @@ def _timing_groups(lines, pin):
     return groups
 
 
+def _check_reach(body, arc, time_unit, capacitance_unit):
+    """Refuse vectors of an edge that the group's tables lack, or outside the tables' axes.
+
+    A vector past the tables could not be held to them, which happens when a grid changes after
+    the cell was characterised and the tables were not stretched to the grid's ends.
+    """
+    for rising in arc.currents:
+        name = "cell_rise" if rising else "cell_fall"
+        try:
+            first = next(number for number, line in enumerate(body) if line.startswith(f"      {name} ("))
+        except StopIteration:
+            raise WriterError(f"{arc.key}: {'rising' if rising else 'falling'} vectors for a group "
+                              f"without {name}") from None
+        axes = []
+        for line, unit in zip(body[first + 1:first + 3], (time_unit, capacitance_unit)):
+            match = re.match(r'^ {8}index_[12] \("([^"]*)"\);$', line)
+            if not match:
+                raise WriterError(f"{arc.key}: {name} has no index where the writer puts it: {line.strip()}")
+            values = [float(word) * unit for word in match.group(1).split(",")]
+            axes.append((values[0], values[-1]))
+        for vector in arc.currents[rising]:
+            for value, (low, high), what in ((vector.slew, axes[0], "slew"), (vector.load, axes[1], "load")):
+                if value < low * (1 - 1e-9) or value > high * (1 + 1e-9):
+                    raise WriterError(f"{arc.key}: vector {what} {value:.4g} lies outside the tables' "
+                                      f"{low:.4g} to {high:.4g}")
+
+
 def add_currents(text, arc, time_unit, capacitance_unit, current_unit):
     """A fragment's text with the CCS vectors of one unconditional arc put in its timing group.
 
@@ -241,6 +268,7 @@ def add_currents(text, arc, time_unit, capacitance_unit, current_unit):
     if len(found) != 1:
         raise WriterError(f"{len(found)} unconditional timing groups of {arc.key} in the fragment")
     start, end = found[0]
+    _check_reach(lines[start + 1:end], arc, time_unit, capacitance_unit)
 
     # keep the group's lines up to its first CCS group, which runs to the group's end
     body = lines[start:end]
