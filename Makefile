@@ -17,10 +17,7 @@ $(VENV)/installed: pyproject.toml
 characterise: setup
 	$(PYTHON) -m unwound_rc.cli characterise --corner $(CORNER)
 
-# the tests keep one core busy, so the sample cells are characterised beside them
-check: pending
-	$(MAKE) --no-print-directory --output-sync=target -j2 test rebuild
-	$(MAKE) --no-print-directory signoff
+check: pending test rebuild signoff
 
 pending: setup
 	$(PYTHON) -m unwound_rc.pending signoff/pending
