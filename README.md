@@ -45,6 +45,7 @@ The arcs that a stage bench or ring times, sg13g2_inv_1 A to Y, sg13g2_dlhq_1 D 
 | `plan:bench:NAME`, `plan:fault:NAME` | a bench or planted fault of the plan that is not built yet |
 | `plan:mna:...`, `plan:wireload:...`, `plan:sta:...`, `plan:format:...` | other parts of the plan that are not built yet, or a known limitation with the rule that will lift it |
 | `plan:ccs:NAME` | a known limit of the CCS tables, with the measured figure and the rule that would lift it |
+| `plan:ci:NAME` | a requirement on CI itself that its runs do not meet yet, with the measured figure |
 | `plan:benchmark:NAME` | a speed target that a benchmark does not meet yet, with the measured figure |
 | `plan:stage:CELL/CORNER`, `plan:stage:CELL:FIGURE` | an arc or corner that a stage bench row leaves out because it misses its bound, with the measured error and its cause |
 
