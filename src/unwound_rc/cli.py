@@ -251,26 +251,25 @@ def command_layers(arguments):
     print(layers.layer_report())
 
 
+def _cell_run_options(parser, cells):
+    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    parser.add_argument("--cells", nargs="+", **cells)
+    parser.add_argument("--lib-dir", default="lib")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--no-merge", action="store_true")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="unwound-rc")
     commands = parser.add_subparsers(dest="command", required=True)
 
     characterise = commands.add_parser("characterise", help="characterise cells at one corner")
-    characterise.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    characterise.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
-    characterise.add_argument("--lib-dir", default="lib")
-    characterise.add_argument("--build", default="build")
-    characterise.add_argument("--workers", type=int, default=None)
-    characterise.add_argument("--no-merge", action="store_true")
+    _cell_run_options(characterise, {"default": DEFAULT_CELLS})
     characterise.set_defaults(run=command_characterise)
 
     currents = commands.add_parser("currents", help="add the CCS vectors of cells to their fragments at one corner")
-    currents.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    currents.add_argument("--cells", nargs="+", required=True)
-    currents.add_argument("--lib-dir", default="lib")
-    currents.add_argument("--build", default="build")
-    currents.add_argument("--workers", type=int, default=None)
-    currents.add_argument("--no-merge", action="store_true")
+    _cell_run_options(currents, {"required": True})
     currents.set_defaults(run=command_currents)
 
     merge_command = commands.add_parser("merge", help="merge a corner's fragments into its library")

@@ -55,11 +55,18 @@ def _current_grid(cell_name, arc, corner_name):
     return ccs_grid.grid(cell_name, arc.pin, arc.related_pin, arc.timing_type, corner_name)
 
 
-def characterise_currents(kit_library, cell_name, corner_name, pool, netlist=None, log=print):
-    """The CCS vectors of every arc of a cell that has a CCS grid, as arc models without tables."""
+def _vectors(kit_library, bench, plan, grid, log):
+    """The CCS family of one arc on its grid."""
     header = kit_library.header
     if header.current_unit is None:
         raise CharacteriseError(f"{kit_library.path}: no current_unit for the CCS vectors")
+    log(f"{bench.cell} {plan.key}: CCS {len(grid[0])} x {len(grid[1])}")
+    return CurrentBench(bench, plan).family(*grid, header)
+
+
+def characterise_currents(kit_library, cell_name, corner_name, pool, netlist=None, log=print):
+    """The CCS vectors of every arc of a cell that has a CCS grid, as arc models without tables."""
+    header = kit_library.header
     cell = kit_library.cell(cell_name)
     chosen = [(arc, _current_grid(cell_name, arc, corner_name)) for arc in cell.arcs
               if arc.timing_type in DELAY_TYPES]
@@ -69,10 +76,9 @@ def characterise_currents(kit_library, cell_name, corner_name, pool, netlist=Non
     bench = CellBench(corner_name, cell_name, input_pins(cell), Thresholds.from_header(header), pool, netlist)
     models = []
     for arc, plan, grid in chosen:
-        log(f"{cell_name} {plan.key}: CCS {len(grid[0])} x {len(grid[1])}")
         model = ArcModel(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, list(grid[0]),
                          list(grid[1]), {}, when=arc.when)
-        model.currents = CurrentBench(bench, plan).family(*grid, header)
+        model.currents = _vectors(kit_library, bench, plan, grid, log)
         models.append(model)
     return models
 
@@ -127,10 +133,7 @@ def characterise_cell(kit_library, cell_name, corner_name, pool, netlist=None, l
 
         # CCS vectors of the arcs that a stage bench or ring times, on their own grid
         if grid is not None:
-            if header.current_unit is None:
-                raise CharacteriseError(f"{kit_library.path}: no current_unit for the CCS vectors")
-            log(f"{cell_name} {plan.key}: CCS {len(grid[0])} x {len(grid[1])}")
-            model.currents = CurrentBench(bench, plan).family(*grid, header)
+            model.currents = _vectors(kit_library, bench, plan, grid, log)
         arcs.append(model)
 
     # pins with charge-over-swing capacitance
