@@ -56,7 +56,14 @@ into a cell whose output carries 1 fF, and the current of the input source is
 integrated from the start of the ramp to 2 ns after its end. This is done for
 a rising and a falling ramp in every state of the other inputs, and the
 largest value of each edge is written as ``rise_capacitance`` and
-``fall_capacitance``. ``capacitance`` is the larger of the two.
+``fall_capacitance``. ``capacitance`` is the larger of the two. This charge
+includes the Miller charge that a receiver draws after its input has passed
+the delay threshold. OpenSTA uses no receiver table and loads a net with
+these values alone, so a gate that drives receiver pins alone comes out with
+too long a delay and too short an output slew. Along a chain of gates the two
+errors largely cancel, but a short path that ends in a net of many receiver
+pins and little wire comes out long, beyond the 10% allowed over a whole
+timed path. ``unwound-rc stage`` reads the receiver tables instead.
 
 Flip-flops, latches and clock gates
 -----------------------------------

@@ -1062,3 +1062,22 @@ figures of ``doc/stage.rst``. The rows give what was changed for each.
        test holds the conditional arc to no grid.
      - ``tests/test_currents.py::test_each_copy_is_cut_from_its_own_columns``,
        ``test_conditional_arc_takes_no_ccs_grid``
+
+Found by timing paths in OpenSTA
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - O1
+     - OpenSTA loads nets with pin capacitances alone and times a short path
+       ending in many receiver pins and little wire over 10% long.
+     - medium
+     - None in the library. *Cell characterisation* states the limit.
+     - none (text)
