@@ -599,8 +599,8 @@ Every input pin carries a three-part receiver of each edge in a
 from 0 to 0.5), ``receiver_capacitance2_rise`` (0.5 to 0.8) and
 ``receiver_capacitance3_rise`` (0.8 to the end), and the ``_fall`` forms.
 Liberty has no name for the third part, so the library declares it with
-``define_group``. OpenSTA reads the pin-level group without a warning and
-uses none of it, and Yosys reads it too.
+``define_group``. OpenSTA reads the pin-level group without a warning, and
+Yosys reads it too.
 
 The pin is driven by an ideal ramp with every output unloaded, at slews of 10,
 20, 50, 100, 200, 350 and 600 ps and 1, 1.6 and 2.5074 ns, so that the axis
